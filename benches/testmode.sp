@@ -1,0 +1,104 @@
+testmode: whole stage driven by the test sequence, unit errors against the array's capacitances
+.param period=100n
+.param vcm=0.6 vref=0.25 vcmi_next=0.35
+.param rsrc=50 rref=10 rtest=100
+
+.include ../spice/stage.spice
+.include ../spice/subadc.spice
+.include nextstage.spice
+.include harness.spice
+
+* input held at the common mode
+vsinp vinp_src 0 {vcm}
+vsinn vinn_src 0 {vcm}
+
+* sequence, changing 2 ns after ph1 starts: two warm-up cycles and the offset with every unit at
+* the common mode, then unit k up with unit 8 down, k = 1 to 7
+vstest test_src 0 {dvdd}
+rtest test_src test {rtest}
+vstup1 tup1_src 0 pwl(0 0 302n 0 302.2n {dvdd} 402n {dvdd} 402.2n 0)
+rtup1 tup1_src tup1 {rtest}
+vstup2 tup2_src 0 pwl(0 0 402n 0 402.2n {dvdd} 502n {dvdd} 502.2n 0)
+rtup2 tup2_src tup2 {rtest}
+vstup3 tup3_src 0 pwl(0 0 502n 0 502.2n {dvdd} 602n {dvdd} 602.2n 0)
+rtup3 tup3_src tup3 {rtest}
+vstup4 tup4_src 0 pwl(0 0 602n 0 602.2n {dvdd} 702n {dvdd} 702.2n 0)
+rtup4 tup4_src tup4 {rtest}
+vstup5 tup5_src 0 pwl(0 0 702n 0 702.2n {dvdd} 802n {dvdd} 802.2n 0)
+rtup5 tup5_src tup5 {rtest}
+vstup6 tup6_src 0 pwl(0 0 802n 0 802.2n {dvdd} 902n {dvdd} 902.2n 0)
+rtup6 tup6_src tup6 {rtest}
+vstup7 tup7_src 0 pwl(0 0 902n 0 902.2n {dvdd} 1002n {dvdd} 1002.2n 0)
+rtup7 tup7_src tup7 {rtest}
+vstup8 tup8_src 0 0
+rtup8 tup8_src tup8 {rtest}
+vstdn1 tdn1_src 0 0
+rtdn1 tdn1_src tdn1 {rtest}
+vstdn2 tdn2_src 0 0
+rtdn2 tdn2_src tdn2 {rtest}
+vstdn3 tdn3_src 0 0
+rtdn3 tdn3_src tdn3 {rtest}
+vstdn4 tdn4_src 0 0
+rtdn4 tdn4_src tdn4 {rtest}
+vstdn5 tdn5_src 0 0
+rtdn5 tdn5_src tdn5 {rtest}
+vstdn6 tdn6_src 0 0
+rtdn6 tdn6_src tdn6 {rtest}
+vstdn7 tdn7_src 0 0
+rtdn7 tdn7_src tdn7 {rtest}
+vstdn8 tdn8_src 0 pwl(0 0 302n 0 302.2n {dvdd})
+rtdn8 tdn8_src tdn8 {rtest}
+
+* readings of 0.39 mV need the tighter tolerance
+.options method=gear reltol=1e-4 interp
+
+.control
+set num_threads=1
+set numdgt=12
+tran 0.1n 1005n 0 1n
+set filetype=binary
+write testmode.raw
+
+* capacitances of this run's mismatch draw
+setplot const
+let caps = vector(18)
+let index = 0
+let caps[index] = @c.xdut.xarr.xcp1.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcp2.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcp3.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcp4.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcp5.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcp6.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcp7.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcp8.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcpf.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcn1.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcn2.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcn3.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcn4.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcn5.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcn6.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcn7.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcn8.c1[capacitance]
+let index = index + 1
+let caps[index] = @c.xdut.xarr.xcnf.c1[capacitance]
+let index = index + 1
+print caps > testmode_caps.txt
+.endc
+.end

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of the stage was reviewed before design work by reviewers who had no part in it and
+were given only the requirements and the plan. Each finding below is a case that was worked
+through by hand and shown to fail. The plan was changed as the fix column says, and the last
+column names the bench or run that now covers the case. Benches are the decks in ``benches/``,
+run by ``signoff run signoff/stage.toml``; a row named there is a row of that configuration.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A ladder of 50 to 100 uA on the DAC reference pins shrinks the DAC step by 1 to 2 mV,
+       an error of opposite sign at the two ends of the code range (0.9 to 1.8 LSB).
+     - residue error and function, every corner
+     - The ladder has its own pins, VREFP_LADDER and VREFN_LADDER. The DAC references carry
+       no DC current.
+     - convert prints the residue error of each code (``residue_error_code_*``) and the
+       reference span at the unit switches at the end of amplify (``ref_span_min_mv``,
+       ``ref_span_max_mv``).
+   * - 2
+     - With no order at the end of amplify, DAC charge of about 1 fC a unit reaches the load
+       while it still tracks, up to 0.9 LSB at D = +-7 at the slow cold corner.
+     - residue error and function, some corners
+     - ph2e falls at least 0.5 ns before ph2, is exported as PH2E and ends the next stage's
+       sample on its top plate. The bench load is the next stage's bottom-plate sampling
+       network.
+     - convert prints ``held_vs_output_lsb`` (the held residue against VOUTP - VOUTN just
+       before the first DAC gate falls); the project row end_of_amplify holds it to 0.05 LSB
+       at ss_1p08V_m40C and ff_1p32V_m40C. clocks prints ``ph2e_lead_ns`` at every corner
+       (row release_order).
+   * - 3
+     - Short-channel mid-rail switches are in weak inversion at ss, 1.08 V and -40 C
+       (12 to 45 kohm), which puts a pole near the loop crossover.
+     - phase margin and residue error at ss_1p08V_m40C
+     - Mid-rail switches use long channels or boosted gates; every switch in the amplify
+       loop has R x C of 0.4 ns or less, the feedback switch 3 kohm or less.
+     - switches prints the on-resistance of every switch at 0.35, 0.6 and 0.85 V at every
+       corner (rows input_switch, reference_switch, cm_switch, feedback_switch,
+       topplate_switch); stability runs at every corner.
+   * - 4
+     - The comparators see the input directly while the array lags it by its RC delays; with
+       threshold error and offset the total passes the 31.25 mV redundancy near Nyquist, and
+       no DC bench shows it.
+     - unseen by any locked row
+     - One redundancy budget: 18 mV comparator, 0.35 ns (5.5 mV) aperture, 7 mV offset.
+       Top-plate switch sized for 8 C_u R of 0.2 ns.
+     - aperture (row aperture_margin at ss_1p08V_m40C and ff_1p32V_85C); testmode prints
+       each sample's stage offset (``offset_mv``).
+   * - 5
+     - In amplify the summing nodes and the CMFB node see only capacitors and gates, so the
+       operating point of an ac or noise deck leaves the amplifier at a rail.
+     - phase margin and noise figures
+     - The amplify-phase bias is held through 1 Tohm paths at values taken from a transient
+       of the same deck at the same corner.
+     - stability and noise print the bias they ran at and print no figure when a summing node
+       is more than 5 mV from VCMI or the output common mode more than 10 mV from VCM.
+   * - 6
+     - Conversion benches started from an undefined CMFB node and latches need 18 to 42
+       cycles to settle.
+     - CPU time, testmode readings
+     - Conversion benches start in ph1 with .ic on the CMFB node and the latches.
+     - convert and testmode print the output common mode of their first and last
+       conversions (``cm_first_mv``, ``cm_last_mv``).
+   * - 7
+     - The CPU budget was too low for two cores.
+     - CI time
+     - Short sub-ADC search, settled starts, recounted budget.
+     - CPU seconds of each bench at typical are recorded in doc/runs.rst.
+   * - 8
+     - The residue budget lines summed to 0.51 LSB.
+     - residue error at ss_1p08V_85C
+     - A0 78 dB, GBW 500 MHz typical and 400 MHz slow, PM 60 deg slow, array 0.15 %; the
+       budget keeps 0.14 LSB of margin.
+     - stability prints the crossover (``crossover_mhz``) and the margin at every corner;
+       convert prints the residue error 5 ns before the end of amplify
+       (``residue_error_late_lsb``).
+   * - 9
+     - An undecided comparator sent its unit to a reference.
+     - one code of error, inside the redundancy
+     - Each comparator has two outputs that split on a decision, and a unit moves only on a
+       decision.
+     - convert includes an input 0.05 mV above the threshold of comparator 8.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A comparator with 24 mV of error passes the 25 mV row, but with 5.5 mV of aperture
+       error and 7 mV of offset it overruns the 31.25 mV redundancy, and sampled rows ran at
+       the typical corner only.
+     - about 5 LSB near the ends of the range
+     - The comparator's share of the redundancy is held as a row of its own.
+     - row subadc_budget: threshold error 18 mV or less over 10 mismatch samples at
+       tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C.
+   * - 2
+     - A sequencer that changes TUP and TDN after CLK rises moves the DAC while the residue is
+       still tracked.
+     - test-mode readings
+     - The sequence changes its outputs 2 ns after ph1 starts, when ph2 is off. The sequencer
+       itself is not built yet; its rule stands in its pending row.
+     - testmode drives the stage in that timing.
+   * - 3
+     - 16 conversions of a coherent sine at 7/16 fs never sample near a mid-scale threshold at
+       full slope, so a 0.9 ns aperture error shows no lost margin.
+     - unseen aperture error
+     - The sine sits just above fs/2 so that even samples rise through +1/32 V and odd samples
+       fall through -1/32 V in steps of about 5 mV; the margin is taken from where the code
+       changes.
+     - aperture prints ``threshold_rise_error_mv``, ``threshold_fall_error_mv`` and
+       ``range_margin_mv`` (row aperture_margin).
+   * - 4
+     - An unrestricted gain fit over the seven test readings returns -1 for swapped TUP and
+       TDN and 0 for a dead test path, both with perfect agreement.
+     - inverted or empty unit errors reach the tester
+     - The testmode post script stops, with no agreement figure, unless the fitted gain is
+       within 5 % of +1.
+     - testmode prints ``fit_gain`` (row testmode_gain); tests/test_testmode_post.py covers
+       the inverted and the dead path.

@@ -1,0 +1,122 @@
+Design failures
+===============
+
+Each failure met while the first cut of the stage was designed, with its cause and its fix.
+
+Clock generator and switch logic
+--------------------------------
+
+LAT had the wrong polarity
+   Its driver had three stages, so LAT rose with ph1e instead of when ph1e fell. The driver now
+   has two stages.
+
+Device names clashed in the unit logic
+   An inverter and the VCM gate both produced a device named MPC0, and ngspice stopped. The VCM
+   gate's devices were renamed.
+
+Floating rppd body
+   The rppd body ``sub!`` floated in benches that did not declare it, and every operating point
+   quietly became a transient one. Every bench now declares ``.global sub!`` and ties it to
+   ground.
+
+Timestep too small at the clock edge
+   The 50 ohm CLK source drove only a few femtofarads, and the transient stopped at the CLK
+   edge. A 20 fF wire load was added on CLK in the clock generator.
+
+Operating point failed at ss cold with both bootstraps
+   The clocks bench now starts from a 5 ns supply ramp and takes its figures in the second
+   cycle.
+
+Non-overlap gap spread over corners
+   An rppd and cap_cmim delay gave gaps from 0.96 ns (ff_1p32V_m40C) to 2.02 ns
+   (ss_1p08V_m40C). An NMOS gate capacitor in place of the cap_cmim cut the spread to 1.18 to
+   1.77 ns.
+
+VCM switch to DN margin too small
+   Interlocking DN directly on CMB left only 23 ps between the VCM switch opening and DN
+   turning on. Two more inverters give at least 115 ps at the corners run.
+
+Comparators and ladder
+----------------------
+
+One tail for all four inputs
+   A difference between the reference and input common modes moved the thresholds by up to the
+   31.5 mV search limit, and the ladder taps had not recovered from kickback by the next latch
+   edge. Each input pair now compares a signal with the reference of the same level on its own
+   tail, so a common shift of the references cancels.
+
+Input kickback through the source resistance
+   With 100 uA tails the input gates drew so much charge at the latch edge that VINN dipped
+   28 mV behind the 50 ohm source, widening the thresholds by about 5 %. Each pair's tail is
+   limited to four times the bias diode, and the systematic error fell to 4.5 mV at tt.
+
+VBCMP kicked by the tails
+   The 28 tail devices kicked VBCMP from 0.42 V to 0.49 V at every latch edge. Each comparator
+   has 200 fF of cap_cmim on VBCMP.
+
+Latch firing before the first stage had gained
+   The second stage fired while the first-stage drains were still near 1.07 V, so its
+   minimum-size devices set the offset, up to 31 mV in a mismatch run. Stronger reset devices
+   against a lighter latch hold the outputs until the first stage has gained; the worst of three
+   samples fell to 16.5 mV.
+
+A comparison that wrote a file
+   Inside an ngspice ``let``, ``>`` redirects output, so the threshold search's comparisons
+   wrote files and returned their left operand. The bench uses ``gt``.
+
+Maximum time step tied to the output step
+   ngspice takes the output step as the largest internal step when none is given. A 20 ps
+   output step cost the sub-ADC bench 8.7 CPU minutes, and a 0.1 ns step held the convert bench
+   at 41,000 time points. Every transient names its largest step.
+
+Latch held at mid-rail
+   At ff with an input almost exactly at a threshold, the gear solver held a latch at mid-rail
+   for the whole phase. The search counts such a comparator as undecided, which is below, and
+   costs at most one search step.
+
+Amplifier and bias
+------------------
+
+First-stage common mode unset
+   A two-stage amplifier with an inverting second stage cannot share one CMFB for both stages.
+   A replica of the second-stage input devices now sets the first stage's common mode through
+   a mirror onto a trim part of the fold sinks.
+
+Slow first-stage common-mode loop
+   With all of the fold sinks on the mirror node, the common-mode phase margin fell to 14 deg.
+   The sinks were split into a fixed part on VBN and a small trim part on the mirror.
+
+CMFB reference
+   Referenced to VBP, the SC CMFB left the output common mode 30 to 45 mV off. It now
+   refreshes against the replica diode node that the second-stage loads mirror.
+
+Residual output after the ph1 short
+   Shorting the outputs alone left 0.31 V differential at the end of ph1, because the first
+   stage kept its amplify-phase state. A ph1 switch between the first-stage outputs was added.
+
+CMFB loop not broken at the outputs
+   The CMFB senses the amplifier's own output nets, so a probe at OUTP and OUTN did not break
+   that loop. The amplifier has CMFB and CMG ports, joined in the parent, as the break point.
+
+NMOS cascode in triode at ff_1p32V_85C
+   The diode that sets the cascode bias now has a short channel, so it tracks the
+   second-stage device threshold.
+
+Benches and the stage parent
+----------------------------
+
+1 Tohm bias holds
+   With 1 Tohm paths, picoampere leakage and ngspice's gmin of 1e-12 moved the held summing
+   and CMFB nodes by up to 0.4 V. The amplify-phase holds are 10 Mohm and noiseless, and they
+   are open during the transient that sets their values.
+
+Internal phases shorted to the buffered phase outputs
+   The stage parent named its internal phases ph1, ph2 and ph2e, and ngspice folds case, so
+   they were the ports PH1, PH2 and PH2E, each driven by two buffers. The internal phases are
+   now ck1 to ck2eb, and tests/test_parents.py fails on any net that differs from a port by
+   case alone.
+
+Summing-node common mode in amplify
+   With a half-size dummy on the top-plate switch, the summing nodes sat 6.6 mV above VCMI in
+   amplify at tt (the stability bench stops beyond 5 mV). The dummy was resized by simulation
+   (15, 11 and 8 um gave +6.6, +3.1 and -0.2 mV) to 8 um.

@@ -1,0 +1,60 @@
+"""DNL figure of the array bench, from the unit capacitances that the deck writes."""
+
+import os
+import sys
+
+import numpy as np
+
+from .dnl import dnl_lsb, step_errors_lsb
+
+UNITS = 18
+
+
+def read_caps(path):
+    values = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or not fields[0].isdigit():
+                continue
+            if len(fields) != 2 or int(fields[0]) != len(values):
+                raise ValueError(f"{path}: unexpected line {line.strip()!r}")
+            values.append(float(fields[1]))
+    if len(values) != UNITS:
+        raise ValueError(f"{path}: {len(values)} capacitances, expected {UNITS}")
+    caps = np.array(values)
+    if np.any(~np.isfinite(caps)) or np.any(caps <= 0):
+        raise ValueError(f"{path}: capacitances must be positive")
+    return caps
+
+
+def ratios(caps):
+    """Differential unit-to-feedback ratios of units 1 to 8: (C_pk + C_nk)/(C_pf + C_nf)."""
+    positive, negative = caps[:9], caps[9:]
+    return (positive[:8] + negative[:8]) / (positive[8] + negative[8])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "array_caps.txt")
+    try:
+        caps = read_caps(path)
+    except (OSError, ValueError) as error:
+        print(f"array post: {error}", file=sys.stderr)
+        return 1
+    for side, offset in (("p", 0), ("n", 9)):
+        for unit in range(9):
+            name = f"{unit + 1}" if unit < 8 else "f"
+            print(f"cap_{side}{name}_ff = {caps[offset + unit] * 1e15:.4f}")
+    unit_ratios = ratios(caps)
+    for unit, ratio in enumerate(unit_ratios, start=1):
+        print(f"ratio_{unit}_ppm = {(ratio - 1) * 1e6:.1f}")
+    steps = step_errors_lsb(unit_ratios)
+    print(f"step_error_max_lsb = {np.max(steps):.5f}")
+    print(f"step_error_min_lsb = {np.min(steps):.5f}")
+    print(f"dnl_lsb = {dnl_lsb(unit_ratios):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+"""Figures of the testmode bench: unit errors read by the test mode against the array's capacitances."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import backend
+from .conversions import ConversionError, extract
+from .post_array import read_caps
+from .rawfile import RawFileError, read_raw
+from .waveform import WaveformError
+
+GAIN_TOLERANCE = 0.05
+UNITS = 7
+
+
+class ReadingError(ValueError):
+    pass
+
+
+def computed_errors(caps):
+    """Residue of unit k up against unit 8 down, k = 1..7: -(C_k - C_8)/C_f x the reference."""
+    positive, negative = caps[:9], caps[9:]
+    unit = positive[:8] + negative[:8]
+    feedback = positive[8] + negative[8]
+    return -(unit[:UNITS] - unit[7]) / feedback * backend.REFERENCE
+
+
+def fit(readings, computed):
+    """Least-squares common gain g of readings = g x computed, and the residuals."""
+    readings = np.asarray(readings, dtype=float)
+    computed = np.asarray(computed, dtype=float)
+    if readings.shape != (UNITS,) or computed.shape != (UNITS,):
+        raise ReadingError("need seven readings and seven computed errors")
+    power = float(np.dot(computed, computed))
+    if power < UNITS * (1e-6) ** 2:
+        raise ReadingError("the computed unit errors are all below 1 uV: no mismatch to read")
+    gain = float(np.dot(readings, computed)) / power
+    return gain, readings - gain * computed
+
+
+def figures(raw, caps, warmup):
+    conv = extract(raw, warmup)
+    if len(conv.held) != UNITS + 1:
+        raise ReadingError(f"{len(conv.held)} conversions after the warm-up, expected {UNITS + 1}")
+    offset = conv.held[0]
+    readings = conv.held[1:] - offset
+    computed = computed_errors(caps)
+    gain, residual = fit(readings, computed)
+    result = {
+        "offset_mv": offset / backend.STAGE_GAIN * 1e3,
+        "fit_gain": gain,
+        "agreement_lsb": backend.worst_abs(residual) / backend.STAGE_GAIN / backend.LSB,
+        "reading_max_mv": float(np.max(np.abs(readings))) * 1e3,
+        "cm_first_mv": conv.output_cm[0] * 1e3,
+        "cm_last_mv": conv.output_cm[-1] * 1e3,
+    }
+    return readings, computed, result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--warmup", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        raw = read_raw(os.path.join(args.folder, "testmode.raw"))
+        caps = read_caps(os.path.join(args.folder, "testmode_caps.txt"))
+        readings, computed, result = figures(raw, caps, args.warmup)
+    except (OSError, RawFileError, ConversionError, WaveformError, ValueError) as error:
+        print(f"testmode post: {error}", file=sys.stderr)
+        return 1
+    print("unit  reading_uv  computed_uv")
+    for unit in range(UNITS):
+        print(f"{unit + 1:4d}  {readings[unit]*1e6:10.1f}  {computed[unit]*1e6:11.1f}")
+    print(f"fit_gain = {result['fit_gain']:.5f}")
+    if abs(result["fit_gain"] - 1) > GAIN_TOLERANCE:
+        # an inverted or dead test path fits perfectly with the wrong gain, so it must not report agreement
+        print(f"testmode post: fitted gain {result['fit_gain']:.3f} is not within "
+              f"{GAIN_TOLERANCE:.0%} of +1", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        if name != "fit_gain":
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

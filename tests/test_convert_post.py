@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from emmer import backend, post_convert
+from emmer.conversions import ConversionError, extract
+
+from synthetic import stage_run
+
+INPUTS = [0.0, 0.0, -0.3, 0.1, 0.2, -0.05, 0.45, 0.0]
+
+
+def test_ideal_stage_has_no_error():
+    _, _, result = post_convert.figures(stage_run(INPUTS), warmup=2)
+    assert result["output_error_lsb"] == 0
+    assert result["residue_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["conversions"] == len(INPUTS) - 2
+
+
+def test_known_residue_error_input_referred():
+    error = np.zeros(len(INPUTS))
+    error[4] = 8 * backend.LSB * 0.6  # 0.6 LSB at the input
+    _, _, result = post_convert.figures(stage_run(INPUTS, error), warmup=2)
+    mean = 0.6 / (len(INPUTS) - 2)
+    assert result["residue_error_lsb"] == pytest.approx(0.6 - mean, rel=1e-3)
+
+
+def test_worst_of_opposite_errors_in_both_orders():
+    for first, second in ((0.3, -0.9), (-0.9, 0.3)):
+        error = np.zeros(len(INPUTS))
+        error[3] = 8 * backend.LSB * first
+        error[5] = 8 * backend.LSB * second
+        _, _, result = post_convert.figures(stage_run(INPUTS, error), warmup=2)
+        mean = (first + second) / (len(INPUTS) - 2)
+        assert result["residue_error_lsb"] == pytest.approx(0.9 + mean, rel=1e-3)
+
+
+def test_codes_and_inputs_read_at_the_sample():
+    conv = extract(stage_run(INPUTS), warmup=2)
+    assert conv.vin == pytest.approx(INPUTS[2:], abs=1e-9)
+    assert list(conv.code) == [-5, 2, 3, -1, 7, 0]
+
+
+def test_power_from_supply():
+    _, _, result = post_convert.figures(stage_run(INPUTS, supply_current=2e-3), warmup=2)
+    assert result["power_mw"] == pytest.approx(2.4, rel=1e-6)
+
+
+def test_missing_vector_fails():
+    raw = stage_run(INPUTS)
+    del raw["v(q7)"]
+    with pytest.raises(ConversionError):
+        extract(raw, warmup=2)
+
+
+def test_main_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "convert.raw"
+    path.write_text("garbage\n")
+    assert post_convert.main([str(path)]) == 1
+
+
+def test_main_fails_on_missing_file(tmp_path):
+    assert post_convert.main([str(tmp_path / "none.raw")]) == 1

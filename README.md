@@ -1,0 +1,100 @@
+# emmer-stage
+
+emmer-stage is the first stage of a 10-bit, 10 MS/s pipeline ADC on IHP SG13G2, for the
+received-power path of a burst-mode optical-link receiver. It is a 3.5-bit multiplying DAC with a
+gain of 8: it samples a 1 Vpp differential input, resolves 15 codes with fourteen comparators and
+hands an amplified residue to the next stage. The DAC uses merged-capacitor switching with
+bottom-plate sampling and a bootstrapped input switch, the residue amplifier is a two-stage Miller
+OTA with switched-capacitor CMFB, and the unit-capacitor array is drawn with the 3-D fully
+symmetric technique of the reference design (see the references below). Everything runs from
+1.2 V on sg13_lv devices, cap_cmim and rppd, and is specified from 1.08 to 1.32 V and -40 to
+85 C.
+
+## Block diagram
+
+```
+        CLK --> [clockgen] --> ck1, ck1e, ck2, ck2e, lat ------------> PH1, PH2, PH2E
+                                 |
+VINP/VINN --+--> [bootstrap x2] --> gates of the 8 input switches of each side
+            |      [unit_switch x16] [fb_switch x2] <-- [unit_logic x8] <-- Q/QB, TEST, TUP, TDN
+            |              | bottom plates
+            |      [array: 2 x (8 + 1) units, dummy ring, shield on VCM]
+            |              | summing nodes, [topplate_switch x2] to VCMI
+            |      [ota + SC CMFB] --> VOUTP/VOUTN
+            |
+            +--> [subadc: ladder + 14 comparators with SR latches] --> Q1..Q14
+                 [bias: constant-gm, start-up, VCMI, VBCMP] --> ota, comparators
+VREFP, VREFN, VCM --> unit switches, CMFB, shield       VREFP_LADDER, VREFN_LADDER --> ladder
+```
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | analog supply, 1.2 V (1.08 to 1.32 V), and ground |
+| DVDD | supply | clock generator and switch logic, same range as VDD |
+| VINP, VINN | input | 1 Vpp differential, common mode 0.6 V |
+| VREFP, VREFN, VCM | input | DAC references 0.85 V and 0.35 V and the common mode 0.6 V; they carry no DC current |
+| VREFP_LADDER, VREFN_LADDER | input | the same references for the ladder alone |
+| CLK | input | 10 MHz, 50 % duty; high samples, low amplifies |
+| TEST | input | test mode: every unit samples VCM, and TUP/TDN drive the DAC |
+| TUP1..TUP8, TDN1..TDN8 | input | test mode: unit k to the positive or the negative reference |
+| VOUTP, VOUTN | output | residue, to be sampled on the falling edge of PH2E |
+| Q1..Q14 | output | comparator outputs, thermometer code, valid during amplify |
+| PH1, PH2, PH2E | output | buffered phases for the next stage; PH2E falls before the DAC releases |
+
+## Operation
+
+While CLK is high the top-plate switches hold both summing nodes at VCMI and every unit's
+bottom plate tracks its input through its bootstrapped switch. The early phase ck1e falls first
+and takes the sample; the comparators latch on the same edge. After a non-overlap gap the
+feedback unit closes around the OTA and unit u (u = 1 to 7) goes to +Vref when comparator 7 + u
+decides above, to -Vref when comparator 8 - u decides below, and stays at VCM otherwise, so an
+undecided comparator costs one code inside the redundancy. The residue is 8 Vin - D x 0.5 V with
+D from -7 to +7, and the thresholds lie at +-(2k + 1)/32 V. PH2E falls at least 0.5 ns before
+the DAC and feedback switches release, so the next stage holds its sample first.
+
+In test mode every unit samples VCM. With all units at VCM the output gives the stage offset,
+and with unit k at the positive reference and unit 8 at the negative one it gives
+-(C_k - C_8)/C_f x 0.5 V. The sequence changes TUP and TDN 2 ns after ph1 starts, when ph2 is off.
+
+## Files
+
+| Path | Content |
+|---|---|
+| cells/*.sch | leaf cells as xschem schematics, with the reasons for their sizes beside the devices and estimated wire loads as cw* capacitors |
+| spice/stage.spice, spice/subadc.spice | the hand-written parents |
+| benches/*.sp | ngspice decks, one a bench; harness.spice, amplify.spice and nextstage.spice are shared by several |
+| emmer/ | measurement code that the decks' post scripts run, with its tests in tests/ |
+| signoff/stage.toml | the sign-off configuration; it includes the locked limits in signoff/stage.limits.toml |
+| signoff/pending | every figure not met and every part not built yet, with its reason |
+| doc/ | design review, design failures and the record of runs |
+
+## Use
+
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Python 3 with pip, and
+`signoff`, the project's sign-off tool. `signoff run` prints its verdict last, and only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
+
+Build the netlists and run the main bench (the whole stage converting at the typical corner):
+
+    make sim
+
+Run the tests of the measurement code:
+
+    make test
+
+`make sim BENCH=stability CORNER=ss_1p08V_m40C` runs another bench at another corner, and
+`make signoff` runs the whole sign-off, which takes a long time. CI runs `.ci/run`, which runs
+`make test`, then `signoff run signoff/stage.toml`, and prints signoff/pending.
+
+## References
+
+- D.-H. Sa, H.-C. Choi, Y.-L. Kim, S.-H. Lee, "A 10b 250MS/s 1.8mm2 85mW 0.13um CMOS ADC Based
+  on High-Accuracy Integrated Capacitors", Korean-language journal paper, 2006: section III.3
+  and Fig. 5 for the 3-D fully symmetric capacitor array.
+- S.-W. Hwang, S.-H. Lee, "An 8b 52 MHz CMOS Subranging A/D Converter Design for ISDN
+  Applications", Korean-language journal paper: section III and Fig. 4 for the comparator.
