@@ -33,10 +33,19 @@ rtdn8 tdn8 0 1k
 vsinp vinp_src 0 sin({vcm} 0.25 {fin} 0 0 {phase})
 vsinn vinn_src 0 sin({vcm} -0.25 {fin} 0 0 {phase})
 
-.options method=gear reltol=1e-3 interp
+* start in ph1 with the CMFB node where ten cycles of a first run settle it, because its
+* settled value moves with the corner and the mismatch
+.param cmfb_start=0.67
+.ic v(xdut.cmfb)={cmfb_start}
+
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1
+tran 0.1n 1000n 0 1n
+meas tran cmfb_settled find v(xdut.cmfb) at=925n
+alterparam cmfb_start = $&cmfb_settled
+reset
 tran 0.1n 1805n 0 1n
 set filetype=binary
 write aperture.raw

@@ -130,6 +130,7 @@ let gap_max_ns = gap12_ns + gap21_ns - gap_min_ns
 let ph1e_lead_ns = (ph1_f - ph1e_f)*1e9
 let ph2e_lead_ns = (ph2_f - ph2e_f)*1e9
 let ph2e_out_lead_ns = (ph2o_f - ph2eo_f)*1e9
+let release_after_ph2_out_ns = (ph2_f - ph2o_f)*1e9
 let lat_delay_ns = (lat_r - ph1e_f)*1e9
 let lat_fall_after_ph2_ns = (lat_f - ph2_f)*1e9
 echo "gap12_ns = $&gap12_ns"
@@ -139,6 +140,7 @@ echo "gap_max_ns = $&gap_max_ns"
 echo "ph1e_lead_ns = $&ph1e_lead_ns"
 echo "ph2e_lead_ns = $&ph2e_lead_ns"
 echo "ph2e_out_lead_ns = $&ph2e_out_lead_ns"
+echo "release_after_ph2_out_ns = $&release_after_ph2_out_ns"
 echo "lat_delay_ns = $&lat_delay_ns"
 echo "lat_fall_after_ph2_ns = $&lat_fall_after_ph2_ns"
 

@@ -96,10 +96,19 @@ vsinn vinn_src 0 pwl(0 0.599800
 + 3060n 0.424475 3062n 0.393225
 + 3160n 0.393225 3162n 0.350500
 + 3260n 0.350500 3262n 0.599800)
-.options method=gear reltol=1e-3 interp
+* start in ph1 with the CMFB node where ten cycles of a first run settle it, because its
+* settled value moves with the corner and the mismatch
+.param cmfb_start=0.67
+.ic v(xdut.cmfb)={cmfb_start}
+
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1
+tran 0.1n 1000n 0 1n
+meas tran cmfb_settled find v(xdut.cmfb) at=925n
+alterparam cmfb_start = $&cmfb_settled
+reset
 tran 0.1n 3405n 0 1n
 set filetype=binary
 write convert.raw

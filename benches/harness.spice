@@ -37,7 +37,7 @@ rnext vnext_src vcmi_next {rref}
 xnextp voutp ntp nbp ph2 ph2e vcmi_next dvdd 0 nextstage
 xnextn voutn ntn nbn ph2 ph2e vcmi_next dvdd 0 nextstage
 
-.save v(vinp_src) v(vinn_src) v(vinp) v(vinn) v(xdut.ck1e) v(ph2e) v(ph2) v(xdut.ck2)
+.save v(vinp_src) v(vinn_src) v(vinp) v(vinn) v(xdut.cmfb) v(xdut.ck1e) v(ph2e) v(ph2) v(xdut.ck2)
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 .save v(voutp) v(voutn) v(nbp) v(nbn) v(ntp) v(ntn) v(vrefp) v(vrefn)
 .save v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.up4) v(xdut.up5) v(xdut.up6) v(xdut.up7) v(xdut.up8)

@@ -49,12 +49,24 @@ rtdn7 tdn7_src tdn7 {rtest}
 vstdn8 tdn8_src 0 pwl(0 0 302n 0 302.2n {dvdd})
 rtdn8 tdn8_src tdn8 {rtest}
 
+* start in ph1 with the CMFB node where ten cycles of a first run settle it, because its
+* settled value moves with the corner and the mismatch
+.param cmfb_start=0.67
+.ic v(xdut.cmfb)={cmfb_start}
+
 * readings of 0.39 mV need the tighter tolerance
-.options method=gear reltol=1e-4 interp
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 set numdgt=12
+* the settling run needs no more than the convert bench's tolerance
+option reltol=1e-3
+tran 0.1n 1000n 0 1n
+meas tran cmfb_settled find v(xdut.cmfb) at=925n
+alterparam cmfb_start = $&cmfb_settled
+reset
+option reltol=1e-4
 tran 0.1n 1005n 0 1n
 set filetype=binary
 write testmode.raw

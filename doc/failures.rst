@@ -36,6 +36,37 @@ VCM switch to DN margin too small
    Interlocking DN directly on CMB left only 23 ps between the VCM switch opening and DN
    turning on. Two more inverters give at least 115 ps at the corners run.
 
+Late UP race in the lighter unit logic
+   In the 42-device unit logic, UPB was first gated directly by CMB, so a late comparator
+   decision turned UP on 22 ps after the VCM switch was off. UPB now comes two stages after CMB,
+   which gives 81 to 197 ps.
+
+Bootstrap cascode above DVDD at the hold edge
+   With its gate at DVDD, the discharge cascode conducts only once its source is below DVDD
+   less a threshold, so discharging G from VIN + 0.9 DVDD put 1.29 to 1.33 V across it. The
+   discharge device now returns to the bottom plate instead of VSS.
+
+Bootstrap gate stuck high
+   After that change a 4 um bottom-plate device lost against the input device, and G needed
+   9 ns to turn off at ss. The bottom-plate device is 12 um and the gate-node pull-up 0.5 um.
+
+Bootstrap bottom plate below VSS
+   At ss cold the bottom plate fell to -0.4 V at the start of track, because it floated
+   between the bottom-plate device turning off and the input device turning on. HOLD now falls
+   slowly, so the bottom plate is released only after the input device has taken it.
+
+Bootstrap cascode node kicked above DVDD
+   A separate fast HOLD inverter kicked the floating cascode node to 1.43 V. The devices now
+   share the one slow-fall HOLD, at the cost of about 80 mV of boost (ron_in 121 to 150 ohm at
+   tt).
+
+Next stage sampled through the release glitch
+   The exported PH2 fell 0.2 ns after the internal ph2, so the feedback switch's charge kicked
+   the output by 90 mV while the next stage's input switch was still on, and the held residue
+   moved by 3.8 mV (0.48 LSB) through the parasitics of the floating top plate. PH2 for the next
+   stage now follows ph2e through two slow inverters and falls 0.56 to 0.81 ns before the
+   internal ph2 (clocks prints ``release_after_ph2_out_ns``; row next_stage_release).
+
 Comparators and ladder
 ----------------------
 
@@ -102,6 +133,29 @@ NMOS cascode in triode at ff_1p32V_85C
    The diode that sets the cascode bias now has a short channel, so it tracks the
    second-stage device threshold.
 
+Amplifier noise over the limit
+   The first cut gave 204 uV input-referred at tt and 85 C, with the input pair 61 % of the
+   noise power. A larger input pair (224/0.25 um), smaller fold sinks and long-channel top
+   sources brought it to 167 uV at tt and 199 uV at ff_1p32V_85C.
+
+Output common mode moving with the supply
+   The SC CMFB copies its reference from replicas whose drains followed VDD, while the output
+   devices sit at the output common mode, so the output settled 16 to 17 mV high at ff.
+   Stacked replicas copy the fold device without following the supply.
+
+Gate leakage through the bench hold
+   The leakage of the CMG-driven loads through the 10 Mohm hold moved the held CMFB node by
+   about 1 mV, which a large CMG device turned into a 16 to 20 mV output common-mode error in the
+   amplify-phase operating point. The CMG-driven share of the load was kept small.
+
+Fold trim devices in triode
+   Shrinking the trim part of the fold sinks put it in triode and raised the second-stage
+   current by 28 %. It was sized back up, with more headroom from VBNC.
+
+Reverse short-channel effect on the VBNC diode
+   Lengthening the diode from 0.2 um to 0.3 um lowered VBNC by 7 mV instead of raising it; at
+   1 um the fold cascode went into triode. 0.5 um was kept.
+
 Benches and the stage parent
 ----------------------------
 
@@ -109,6 +163,12 @@ Benches and the stage parent
    With 1 Tohm paths, picoampere leakage and ngspice's gmin of 1e-12 moved the held summing
    and CMFB nodes by up to 0.4 V. The amplify-phase holds are 10 Mohm and noiseless, and they
    are open during the transient that sets their values.
+
+Interpolated raw output
+   With ``.options interp`` and a largest step above the output step, ngspice wrote samples
+   at the wrong times and extrapolated them to kilovolts, which looked like a diverging
+   simulation. The decks write the simulator's own time points, and the post scripts
+   interpolate.
 
 Internal phases shorted to the buffered phase outputs
    The stage parent named its internal phases ph1, ph2 and ph2e, and ngspice folds case, so

@@ -8,7 +8,6 @@ from . import backend
 from .waveform import crossings, value_at, mean_between
 
 DECISION_DELAY = 25e-9
-HOLD_DELAY = 2e-9
 LATE = 5e-9
 
 
@@ -26,6 +25,8 @@ class Conversions:
     decisions: np.ndarray
     held: np.ndarray
     output_at_release: np.ndarray
+    output_at_load_release: np.ndarray
+    release_margin: np.ndarray
     output_late: np.ndarray
     output_cm: np.ndarray
     ref_span: np.ndarray
@@ -78,23 +79,46 @@ def extract(raw, warmup):
     ).T
     code = backend.stage_code(decisions)
 
+    # the next stage's top plates float once PH2E has fallen, and its bottom plates still follow
+    # the output until PH2 falls; halfway between, its capacitors hold the sampled residue
     bottom = need(raw, "v(nbp)") - need(raw, "v(nbn)")
     top = need(raw, "v(ntp)") - need(raw, "v(ntn)")
-    held = value_at(time, bottom - top, release + HOLD_DELAY)
+    held = value_at(time, bottom - top, (end + release) / 2)
 
     output = need(raw, "v(voutp)") - need(raw, "v(voutn)")
-    first_gate = release_edges(raw, time, level, end)
-    output_at_release = value_at(time, output, first_gate - 0.05e-9)
+    first_gate = release_edges(raw, time, gate_start_level(ph2e), end)
+    output_at_release = value_at(time, output, first_gate - 0.02e-9)
+    load_start = first_fall_after(time, ph2, gate_start_level(ph2), end)
+    load_off = first_fall_after(time, ph2, np.min(ph2) + 0.1 * (np.max(ph2) - np.min(ph2)), end)
+    output_at_load_release = value_at(time, output, load_start - 0.02e-9)
     output_late = value_at(time, output, end - LATE)
     output_cm = value_at(time, (need(raw, "v(voutp)") + need(raw, "v(voutn)")) / 2, end)
     ref_span = value_at(time, need(raw, "v(vrefp)") - need(raw, "v(vrefn)"), end)
 
     return Conversions(sample, end, release, vin, code, decisions, held,
-                       output_at_release, output_late, output_cm, ref_span)
+                       output_at_release, output_at_load_release, first_gate - load_off,
+                       output_late, output_cm, ref_span)
+
+
+def first_fall_after(time, signal, level, starts):
+    falls = crossings(time, signal, level, "fall")
+    result = []
+    for start in starts:
+        later = falls[falls > start]
+        if later.size == 0:
+            raise ConversionError("no falling edge after the end of amplify")
+        result.append(later[0])
+    return np.array(result)
+
+
+def gate_start_level(clock):
+    """A falling gate has started to move once it is 10 % of the swing below the top."""
+    low, high = np.min(clock), np.max(clock)
+    return high - 0.1 * (high - low)
 
 
 def release_edges(raw, time, level, ends):
-    """Time of the first DAC or feedback gate to fall after each end of amplify."""
+    """Time at which the first DAC or feedback gate starts to fall after each end of amplify."""
     gates = [name for name in raw if name.startswith("v(xdut.up") or name.startswith("v(xdut.dn")]
     gates.append("v(xdut.ck2)")
     first = []

@@ -28,13 +28,16 @@ def figures(raw, warmup):
     late = backend.input_referred_lsb(
         conv.output_late - backend.ideal_residue(conv.vin, conv.code))
     late -= np.mean(late)
-    held_gap = backend.input_referred_lsb(conv.held - conv.output_at_release)
+    held_gap = backend.input_referred_lsb(conv.held - conv.output_at_load_release)
+    output_move = backend.input_referred_lsb(conv.output_at_release - conv.held)
 
     result = {
         "output_error_lsb": backend.worst_abs(output_errors(conv)),
         "residue_error_lsb": backend.worst_abs(residue),
         "residue_error_late_lsb": backend.worst_abs(late),
         "held_vs_output_lsb": backend.worst_abs(held_gap - np.mean(held_gap)),
+        "output_move_before_release_lsb": backend.worst_abs(output_move - np.mean(output_move)),
+        "release_after_load_ns": float(np.min(conv.release_margin)) * 1e9,
         "power_mw": power_mw(raw, SUPPLIES, conv.sample_time[0], conv.sample_time[-1]),
         "cm_first_mv": conv.output_cm[0] * 1e3,
         "cm_last_mv": conv.output_cm[-1] * 1e3,

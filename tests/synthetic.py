@@ -47,7 +47,7 @@ def stage_run(inputs, residue_error=None, supply_current=1e-3, threshold_shift=N
         "v(xdut.ck1e)": square(time, 0, 49e-9),
         "v(ph2e)": square(time, 52e-9, 98e-9),
         "v(ph2)": square(time, 52e-9, 99e-9),
-        "v(xdut.ck2)": square(time, 52e-9, 99e-9),
+        "v(xdut.ck2)": square(time, 52e-9, 99.5e-9),
         "v(voutp)": 0.6 + output / 2,
         "v(voutn)": 0.6 - output / 2,
         "v(nbp)": 0.6 + output / 2,

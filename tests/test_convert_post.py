@@ -60,3 +60,18 @@ def test_main_fails_on_garbled_file(tmp_path):
 
 def test_main_fails_on_missing_file(tmp_path):
     assert post_convert.main([str(tmp_path / "none.raw")]) == 1
+
+
+def test_release_order_known():
+    _, _, result = post_convert.figures(stage_run(INPUTS), warmup=2)
+    # PH2 is off 99.08 ns into the cycle, the DAC gates start to fall at 99.51 ns
+    assert result["release_after_load_ns"] == pytest.approx(0.43, abs=0.02)
+
+
+def test_release_before_load_is_negative():
+    raw = stage_run(INPUTS)
+    from synthetic import square
+    for unit in range(1, 9):
+        raw[f"v(xdut.up{unit})"] = square(raw["time"], 52e-9, 98.5e-9)
+    _, _, result = post_convert.figures(raw, warmup=2)
+    assert result["release_after_load_ns"] < -0.4
