@@ -2,6 +2,10 @@
 .global sub!
 vsub sub! 0 0
 
+* a 1 Tohm path on every node: without it the nodes that only capacitors reach keep the
+* operating point at ss_1p08V_m40C from converging
+.options rshunt=1e12
+
 * supplies and references through their source impedances
 vsvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.1

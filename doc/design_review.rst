@@ -35,10 +35,15 @@ First review
      - ph2e falls at least 0.5 ns before ph2, is exported as PH2E and ends the next stage's
        sample on its top plate. The bench load is the next stage's bottom-plate sampling
        network.
-     - convert prints ``held_vs_output_lsb`` (the held residue against VOUTP - VOUTN just
-       before the first DAC gate falls); the project row end_of_amplify holds it to 0.05 LSB
-       at ss_1p08V_m40C and ff_1p32V_m40C. clocks prints ``ph2e_lead_ns`` at every corner
-       (row release_order).
+     - convert prints ``held_vs_output_lsb``, the held residue against VOUTP - VOUTN at the
+       last instant that the next stage follows the output, and ``release_after_load_ns``,
+       the time from the next stage's input switch turning off to the first DAC or feedback
+       gate starting to fall. The project rows end_of_amplify (0.05 LSB at ss_1p08V_m40C and
+       ff_1p32V_m40C) and release_after_load (0.1 ns, every corner) hold them. clocks prints
+       ``ph2e_lead_ns`` and ``release_after_ph2_out_ns`` at every corner (rows release_order
+       and next_stage_release). convert also prints ``output_move_before_release_lsb``, the
+       output's move between the sample and the first DAC gate, which the next stage's own
+       input switch causes once the sample is held.
    * - 3
      - Short-channel mid-rail switches are in weak inversion at ss, 1.08 V and -40 C
        (12 to 45 kohm), which puts a pole near the loop crossover.
