@@ -77,12 +77,12 @@ C {lab_pin.sym} 820 230 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=l54 lab=VSS}
 T {ph1 falls an rc delay after ph1e and rises with it} 960 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPD10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 200 0 0 {name=l55 lab=REQ1BD}
+C {lab_pin.sym} 1180 200 0 0 {name=l55 lab=REQ1B}
 C {lab_pin.sym} 1220 170 0 0 {name=l56 lab=DVDD}
 C {lab_pin.sym} 1220 230 0 0 {name=l57 lab=d1_a}
 C {lab_pin.sym} 1220 200 0 0 {name=l58 lab=DVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MND10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 200 0 0 {name=l59 lab=REQ1BD}
+C {lab_pin.sym} 1380 200 0 0 {name=l59 lab=REQ1B}
 C {lab_pin.sym} 1420 170 0 0 {name=l60 lab=d1_a}
 C {lab_pin.sym} 1420 230 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1420 200 0 0 {name=l62 lab=VSS}
@@ -325,12 +325,12 @@ C {lab_pin.sym} 2220 970 0 0 {name=l246 lab=PH2B}
 C {lab_pin.sym} 2220 1030 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 2220 1000 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l249 lab=REQ1BD}
+C {lab_pin.sym} -20 1200 0 0 {name=l249 lab=REQ1B}
 C {lab_pin.sym} 20 1170 0 0 {name=l250 lab=DVDD}
 C {lab_pin.sym} 20 1230 0 0 {name=l251 lab=b5_0}
 C {lab_pin.sym} 20 1200 0 0 {name=l252 lab=DVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MNB50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 1200 0 0 {name=l253 lab=REQ1BD}
+C {lab_pin.sym} 180 1200 0 0 {name=l253 lab=REQ1B}
 C {lab_pin.sym} 220 1170 0 0 {name=l254 lab=b5_0}
 C {lab_pin.sym} 220 1230 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 220 1200 0 0 {name=l256 lab=VSS}
@@ -355,12 +355,12 @@ C {lab_pin.sym} 1020 1170 0 0 {name=l270 lab=PH1E}
 C {lab_pin.sym} 1020 1230 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 1020 1200 0 0 {name=l272 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPB60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 1200 0 0 {name=l273 lab=REQ1BD}
+C {lab_pin.sym} 1180 1200 0 0 {name=l273 lab=REQ1B}
 C {lab_pin.sym} 1220 1170 0 0 {name=l274 lab=DVDD}
 C {lab_pin.sym} 1220 1230 0 0 {name=l275 lab=b6_0}
 C {lab_pin.sym} 1220 1200 0 0 {name=l276 lab=DVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MNB60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1200 0 0 {name=l277 lab=REQ1BD}
+C {lab_pin.sym} 1380 1200 0 0 {name=l277 lab=REQ1B}
 C {lab_pin.sym} 1420 1170 0 0 {name=l278 lab=b6_0}
 C {lab_pin.sym} 1420 1230 0 0 {name=l279 lab=VSS}
 C {lab_pin.sym} 1420 1200 0 0 {name=l280 lab=VSS}
@@ -542,60 +542,3 @@ C {lab_pin.sym} 780 1800 0 0 {name=lq25 lab=p2a}
 C {lab_pin.sym} 820 1770 0 0 {name=lq26 lab=p2d}
 C {lab_pin.sym} 820 1830 0 0 {name=lq27 lab=VSS}
 C {lab_pin.sym} 820 1800 0 0 {name=lq28 lab=VSS}
-T {the array samples later than the latch clock rises, by about the time the comparators need to take their input} 0 1930 0 0 0.2 0.2 {}
-T {long channels: an inverter delay tracks the comparators over the corners} 0 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MPE1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 2000 0 0 {name=le1 lab=REQ1B}
-C {lab_pin.sym} 20 1970 0 0 {name=le2 lab=DVDD}
-C {lab_pin.sym} 20 2030 0 0 {name=le3 lab=e1_a}
-C {lab_pin.sym} 20 2000 0 0 {name=le4 lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=MNE1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 2000 0 0 {name=le5 lab=REQ1B}
-C {lab_pin.sym} 220 1970 0 0 {name=le6 lab=e1_a}
-C {lab_pin.sym} 220 2030 0 0 {name=le7 lab=VSS}
-C {lab_pin.sym} 220 2000 0 0 {name=le8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2000 0 0 {name=MPE2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 2000 0 0 {name=le9 lab=e1_a}
-C {lab_pin.sym} 420 1970 0 0 {name=le10 lab=DVDD}
-C {lab_pin.sym} 420 2030 0 0 {name=le11 lab=e1_b}
-C {lab_pin.sym} 420 2000 0 0 {name=le12 lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MNE2 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 2000 0 0 {name=le13 lab=e1_a}
-C {lab_pin.sym} 620 1970 0 0 {name=le14 lab=e1_b}
-C {lab_pin.sym} 620 2030 0 0 {name=le15 lab=VSS}
-C {lab_pin.sym} 620 2000 0 0 {name=le16 lab=VSS}
-T {only the edge that ends ph1 waits} 760 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MPE3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 2000 0 0 {name=le17 lab=REQ1B}
-C {lab_pin.sym} 820 1970 0 0 {name=le18 lab=DVDD}
-C {lab_pin.sym} 820 2030 0 0 {name=le19 lab=e1_c}
-C {lab_pin.sym} 820 2000 0 0 {name=le20 lab=DVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=MPE4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2000 0 0 {name=le21 lab=e1_b}
-C {lab_pin.sym} 1020 1970 0 0 {name=le22 lab=DVDD}
-C {lab_pin.sym} 1020 2030 0 0 {name=le23 lab=e1_c}
-C {lab_pin.sym} 1020 2000 0 0 {name=le24 lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MNE3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 2000 0 0 {name=le25 lab=REQ1B}
-C {lab_pin.sym} 1220 1970 0 0 {name=le26 lab=e1_c}
-C {lab_pin.sym} 1220 2030 0 0 {name=le27 lab=e1_s0}
-C {lab_pin.sym} 1220 2000 0 0 {name=le28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MNE4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2000 0 0 {name=le29 lab=e1_b}
-C {lab_pin.sym} 1420 1970 0 0 {name=le30 lab=e1_s0}
-C {lab_pin.sym} 1420 2030 0 0 {name=le31 lab=VSS}
-C {lab_pin.sym} 1420 2000 0 0 {name=le32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2000 0 0 {name=MPE5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 2000 0 0 {name=le33 lab=e1_c}
-C {lab_pin.sym} 1620 1970 0 0 {name=le34 lab=DVDD}
-C {lab_pin.sym} 1620 2030 0 0 {name=le35 lab=REQ1BD}
-C {lab_pin.sym} 1620 2000 0 0 {name=le36 lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MNE5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 2000 0 0 {name=le37 lab=e1_c}
-C {lab_pin.sym} 1820 1970 0 0 {name=le38 lab=REQ1BD}
-C {lab_pin.sym} 1820 2030 0 0 {name=le39 lab=VSS}
-C {lab_pin.sym} 1820 2000 0 0 {name=le40 lab=VSS}
-C {lab_pin.sym} 0 2130 0 0 {name=lc2 lab=VSS}
-C {lab_pin.sym} 200 2130 0 0 {name=lc4 lab=VSS}
-C {lab_pin.sym} 0 2130 0 0 {name=lc2 lab=VSS}
-C {lab_pin.sym} 200 2130 0 0 {name=lc4 lab=VSS}
