@@ -164,6 +164,26 @@ Benches and the stage parent
    and CMFB nodes by up to 0.4 V. The amplify-phase holds are 10 Mohm and noiseless, and they
    are open during the transient that sets their values.
 
+Operating point at ss_1p08V_m40C
+   The whole stage's operating point did not converge at ss_1p08V_m40C: gmin and source
+   stepping failed on the nodes that only capacitors reach. The conversion benches' harness sets
+   ``rshunt=1e12``, a 1 Tohm path on every node, which moves a summing node by about 20 uV in a
+   phase.
+
+CMFB start for mismatch samples
+   Started with the CMFB node at its typical value, one mismatch sample's output common mode
+   began 190 mV low and was still settling during the test-mode readings, which then missed the
+   computed unit errors by a common 90 uV (fitted gain 0.885). The conversion benches now run
+   ten cycles first, take the CMFB node's settled value and start again from it.
+
+Aperture between the comparators and the array
+   The comparators take the input 0.9 ns (ss_1p08V_m40C) and 0.5 ns (ff_1p32V_85C) after the
+   array, so the code changes 14.3 and 8.8 mV from the threshold. Delaying only the edge of ph1e
+   and ph1 that ends sampling, by eight inverters of 0.3 um channel length while the latch clock
+   keeps the early edge, brought the error to 1.7 mV or less at both corners, but the conversion
+   at tt then showed a residue error of about 2 LSB a code (14.9 LSB at the ends), cause not
+   found. The change was not kept, and the aperture row stays open.
+
 Interpolated raw output
    With ``.options interp`` and a largest step above the output step, ngspice wrote samples
    at the wrong times and extrapolated them to kilovolts, which looked like a diverging

@@ -27,7 +27,51 @@ VINP/VINN --+--> [bootstrap x2] --> gates of the 8 input switches of each side
 VREFP, VREFN, VCM --> unit switches, CMFB, shield       VREFP_LADDER, VREFN_LADDER --> ladder
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (leaf-cell netlists from xschem with estimated wire
+loads, no layout), from one run of `signoff run signoff/stage.toml` in a clean clone on
+2026-12-22 (the CI command, `.ci/run`). Corners are tt_1p20V_27C, ss_1p08V_m40C, ss_1p08V_85C,
+ff_1p32V_m40C and ff_1p32V_85C; rows with mismatch ran 10 fixed-seed samples of the kit's
+mismatch models at tt_1p20V_27C.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| 10-bit output error, stage and ideal back end, typical | 1 LSB | 0 LSB | tt_1p20V_27C | met |
+| 10-bit output error, every corner | 1 LSB | 0 LSB | every corner | met |
+| residue error at the end of amplify, input-referred | 0.5 LSB | 0.353 LSB | ff_1p32V_85C | met |
+| differential loop phase margin | 55 deg | 68.8 deg | ff_1p32V_85C | met |
+| common-mode loop phase margin | 55 deg | 59.8 deg | ff_1p32V_85C | met |
+| stage-induced DNL, array step errors | 0.5 LSB | 0.139 LSB | tt, sample 6 | met |
+| sub-ADC threshold error | 25 mV | 16.5 mV | tt, sample 3 | met |
+| input-referred noise at 85 C (.noise estimate plus kT/C) | 200 uV | 198.5 uV | ff_1p32V_85C | met |
+| power while converting | 4 mW | 1.26 mW | tt_1p20V_27C | met |
+| test-mode unit errors against the array's capacitances | 0.05 LSB | 0.0009 LSB | tt, sample 7 | met |
+| bias start-up after a 1 us or 100 us supply ramp | 5 us | 0.0013 us | ss_1p08V_m40C | met |
+| error model against the transistors | 0.25 LSB | | | not built |
+| sequencer bench, reset test, slack and routing | | | | not built |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| aperture margin, near-Nyquist sine | 25.75 mV | 16.9 mV | ss_1p08V_m40C | missed |
+| held residue against the output at the end of amplify | 0.05 LSB | 0.135 LSB | ff_1p32V_m40C | missed |
+| DAC release after the next stage's input switch is off | 0.1 ns | 0.40 ns | ff_1p32V_85C | met |
+| sub-ADC threshold error over 10 samples at three corners | 18 mV | 18.5 mV | ff_1p32V_85C, sample 3 | missed |
+| fitted test-mode gain | 0.95 to 1.05 | 0.991 | tt, sample 10 | met |
+| input switch on-resistance | 480 ohm | 228 ohm | ss_1p08V_85C | met |
+| reference and common-mode switch on-resistance | 3200 ohm | 1610 ohm | ss_1p08V_m40C | met |
+| feedback switch on-resistance | 3000 ohm | 794 ohm | ss_1p08V_m40C | met |
+| top-plate switch on-resistance | 200 ohm | 183 ohm | ss_1p08V_m40C | met |
+| ph2e ahead of ph2 | 0.5 ns | 0.81 ns | ff_1p32V_m40C | met |
+| non-overlap of ph1 and ph2 | 1 ns | 1.18 ns | ff_1p32V_m40C | met |
+| next stage's PH2 ahead of the DAC release | 0.3 ns | 0.51 ns | ff_1p32V_85C | met |
+
+The convert bench prints power at every corner; the specification holds it at typical only. In
+the same run it was 0.64 mW at ss_1p08V_m40C, 0.98 mW at ss_1p08V_85C, 1.59 mW at
+ff_1p32V_m40C and 2.19 mW at ff_1p32V_85C. The missed rows and the parts not built yet stand in
+signoff/pending with their reasons. doc/runs.rst records the CPU time of each bench.
 
 ## Ports
 
