@@ -8,9 +8,13 @@ Sign-off run
 ------------
 
 ``signoff run signoff/stage.toml`` in a clean clone, through ``.ci/run`` with an empty HOME, on
-2026-12-22, on a machine with 8 cores. The spec check took 1747 s of wall time with the benches
-running in parallel, and the planted fault's conversion at typical followed it. The results
-are in the README's tables. Rows that missed stand in signoff/pending.
+2026-12-22, on a machine with 8 cores, twice. In the first run the spec check took 1747 s of wall
+time with the benches running in parallel and the planted fault's check 700 s (the fault was
+caught); its verdict was SIGNOFF FAIL because the row subadc_budget missed and was not yet
+listed in signoff/pending. With that row listed, the second run gave the same figures, the spec
+check OPEN in 1560 s, the fault check PASS in 725 s, and SIGNOFF OPEN; ``.ci/run`` took 38
+minutes and exited 0. The results are in the README's tables. Rows that missed stand in
+signoff/pending.
 
 In that run the stability bench at ss_1p08V_m40C reached the operating point for its first
 transient only through ngspice's transient fallback, after gmin and source stepping failed. That
