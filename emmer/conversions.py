@@ -89,7 +89,7 @@ def extract(raw, warmup):
     first_gate = release_edges(raw, time, gate_start_level(ph2e), end)
     output_at_release = value_at(time, output, first_gate - 0.02e-9)
     load_start = first_fall_after(time, ph2, gate_start_level(ph2), end)
-    load_off = first_fall_after(time, ph2, np.min(ph2) + 0.1 * (np.max(ph2) - np.min(ph2)), end)
+    load_off = first_fall_after(time, ph2, swing_level(ph2, 0.1), end)
     output_at_load_release = value_at(time, output, load_start - 0.02e-9)
     output_late = value_at(time, output, end - LATE)
     output_cm = value_at(time, (need(raw, "v(voutp)") + need(raw, "v(voutn)")) / 2, end)
@@ -100,39 +100,39 @@ def extract(raw, warmup):
                        output_late, output_cm, ref_span)
 
 
+def falls_after(time, signal, level, starts):
+    """First falling crossing of level after each start, NaN where there is none."""
+    falls = np.append(crossings(time, signal, level, "fall"), np.nan)
+    index = np.searchsorted(falls[:-1], starts, side="right")
+    return falls[index]
+
+
 def first_fall_after(time, signal, level, starts):
-    falls = crossings(time, signal, level, "fall")
-    result = []
-    for start in starts:
-        later = falls[falls > start]
-        if later.size == 0:
-            raise ConversionError("no falling edge after the end of amplify")
-        result.append(later[0])
-    return np.array(result)
+    result = falls_after(time, signal, level, starts)
+    if np.any(np.isnan(result)):
+        raise ConversionError("no falling edge after the end of amplify")
+    return result
+
+
+def swing_level(clock, fraction):
+    """The level a fraction of the swing above the bottom of a clock."""
+    low, high = np.min(clock), np.max(clock)
+    return low + fraction * (high - low)
 
 
 def gate_start_level(clock):
     """A falling gate has started to move once it is 10 % of the swing below the top."""
-    low, high = np.min(clock), np.max(clock)
-    return high - 0.1 * (high - low)
+    return swing_level(clock, 0.9)
 
 
 def release_edges(raw, time, level, ends):
     """Time at which the first DAC or feedback gate starts to fall after each end of amplify."""
     gates = [name for name in raw if name.startswith("v(xdut.up") or name.startswith("v(xdut.dn")]
     gates.append("v(xdut.ck2)")
-    first = []
-    for end in ends:
-        candidates = []
-        for name in gates:
-            falls = crossings(time, need(raw, name), level, "fall")
-            falls = falls[falls > end]
-            if falls.size:
-                candidates.append(falls[0])
-        if not candidates:
-            raise ConversionError("no DAC gate falls after the end of amplify")
-        first.append(min(candidates))
-    return np.array(first)
+    falls = np.array([falls_after(time, need(raw, name), level, ends) for name in gates])
+    if np.any(np.all(np.isnan(falls), axis=0)):
+        raise ConversionError("no DAC gate falls after the end of amplify")
+    return np.nanmin(falls, axis=0)
 
 
 def residue_errors(conv):
