@@ -141,6 +141,15 @@ def residue_errors(conv):
     return error - np.mean(error)
 
 
+def gain_error(conv):
+    """Static gain error of the held residue, a least-squares fit of held = (1 + e) ideal + offset."""
+    ideal = backend.ideal_residue(conv.vin, conv.code)
+    if ideal.size < 3 or np.ptp(ideal) < 0.1:
+        raise ConversionError("too little residue spread to fit a gain")
+    slope, _ = np.polyfit(ideal, conv.held, 1)
+    return slope - 1
+
+
 def output_errors(conv):
     return backend.output_code(conv.code, conv.held) - backend.ideal_code(conv.vin)
 

@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from . import backend
-from .conversions import ConversionError, extract, output_errors, power_mw, residue_errors
+from .conversions import (ConversionError, extract, gain_error, output_errors, power_mw,
+                          residue_errors)
 from .rawfile import RawFileError, read_raw
 from .waveform import WaveformError
 
@@ -35,6 +36,7 @@ def figures(raw, warmup):
         "output_error_lsb": backend.worst_abs(output_errors(conv)),
         "residue_error_lsb": backend.worst_abs(residue),
         "residue_error_late_lsb": backend.worst_abs(late),
+        "gain_error_pct": gain_error(conv) * 100,
         "held_vs_output_lsb": backend.worst_abs(held_gap - np.mean(held_gap)),
         "output_move_before_release_lsb": backend.worst_abs(output_move - np.mean(output_move)),
         "release_after_load_ns": float(np.min(conv.release_margin)) * 1e9,

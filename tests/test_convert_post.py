@@ -75,3 +75,19 @@ def test_release_before_load_is_negative():
         raw[f"v(xdut.up{unit})"] = square(raw["time"], 52e-9, 98.5e-9)
     _, _, result = post_convert.figures(raw, warmup=2)
     assert result["release_after_load_ns"] < -0.4
+
+
+def test_gain_error_known_both_signs():
+    conv = extract(stage_run(INPUTS), warmup=2)
+    ideal = backend.ideal_residue(conv.vin, conv.code)
+    for gain in (-0.004, 0.0025):
+        error = np.zeros(len(INPUTS))
+        error[2:] = gain * ideal + 1e-3
+        _, _, result = post_convert.figures(stage_run(INPUTS, error), warmup=2)
+        assert result["gain_error_pct"] == pytest.approx(gain * 100, abs=1e-4)
+
+
+def test_gain_error_needs_spread():
+    flat = [0.0] * 8
+    with pytest.raises(ConversionError):
+        post_convert.figures(stage_run(flat), warmup=2)
