@@ -84,6 +84,8 @@ let boot_oxide_v = vecmax(oxide)
 let boot_channel_v = vecmax(channel)
 echo "boot_oxide_v = $&boot_oxide_v"
 echo "boot_channel_v = $&boot_channel_v"
+let boot_oxide_over_dvdd = boot_oxide_v / v(dvdd)[0]
+echo "boot_oxide_over_dvdd = $&boot_oxide_over_dvdd"
 
 * values at 59 ns, late in track, on a 50 ps grid
 linearize

@@ -79,14 +79,14 @@ C {lab_pin.sym} 1420 170 0 0 {name=l52 lab=DVDD}
 C {lab_pin.sym} 1420 230 0 0 {name=l53 lab=X}
 C {lab_pin.sym} 1420 200 0 0 {name=l54 lab=DVDD}
 T {gate pull-down, its cascode node held at DVDD in track so that MCAS sees only VIN there} 1560 130 0 0 0.2 0.2 {}
-T {MDIS returns to BOT, so the cascode node falls no faster than the bottom plate and G stays within DVDD of it} 1760 130 0 0 0.2 0.2 {}
+T {MDIS returns to BOT, so the cascode node falls no faster than the bottom plate and G stays within DVDD of it; MDIS and MCAS are wide so that G keeps up with BOT at the hold edge at ss cold} 1760 130 0 0 0.2 0.2 {}
 T {X pull-up weaker than MXG, so MTOP lets G follow TOP down at the hold edge} 1960 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MCAS l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MCAS l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 200 0 0 {name=l55 lab=DVDD}
 C {lab_pin.sym} 2220 170 0 0 {name=l56 lab=G}
 C {lab_pin.sym} 2220 230 0 0 {name=l57 lab=Y}
 C {lab_pin.sym} 2220 200 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDIS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDIS l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l59 lab=HOLD}
 C {lab_pin.sym} 20 370 0 0 {name=l60 lab=Y}
 C {lab_pin.sym} 20 430 0 0 {name=l61 lab=BOT}
@@ -112,3 +112,7 @@ C {ipin.sym} -400 -310 0 0 {name=p4 lab=PH1B}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=TEST}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=DVDD}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=VSS}
+T {X held against the TRACK kick at the start of track, which put MTOP's gate 38 mV above DVDD at ff cold} 960 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CX model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 370 0 0 {name=lcx1 lab=X}
+C {lab_pin.sym} 1000 430 0 0 {name=lcx2 lab=VSS}
