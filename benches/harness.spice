@@ -43,7 +43,7 @@ xnextn voutn ntn nbn ph2 ph2e vcmi_next dvdd 0 nextstage
 
 .save v(vinp_src) v(vinn_src) v(vinp) v(vinn) v(xdut.cmfb) v(xdut.ck1e) v(ph2e) v(ph2) v(xdut.ck2)
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
-.save v(voutp) v(voutn) v(nbp) v(nbn) v(ntp) v(ntn) v(vrefp) v(vrefn)
+.save v(voutp) v(voutn) v(nbp) v(nbn) v(ntp) v(ntn) v(vrefp) v(vrefn) v(xnextp.ph2b)
 .save v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.up4) v(xdut.up5) v(xdut.up6) v(xdut.up7) v(xdut.up8)
 .save v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5) v(xdut.dn6) v(xdut.dn7) v(xdut.dn8)
 .save v(vdd_src) v(dvdd_src) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vrefpl_src) v(vrefnl_src)

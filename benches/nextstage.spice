@@ -1,12 +1,24 @@
-* the next stage's sampling network, one side: bottom-plate sampling on ph2e
+* the next stage's sampling network, one side: bottom-plate sampling, its top plate released on ph2e
 .subckt nextstage out top bottom ph2 ph2e vcmi dvdd vss
-xinvp ph2b ph2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u
-xinvn ph2b ph2 vss vss sg13_lv_nmos w=1u l=0.13u
-xswn out ph2 bottom vss sg13_lv_nmos w=4u l=0.13u
-xswp out ph2b bottom dvdd sg13_lv_pmos w=8u l=0.13u
+
+* local phase inverters
+xip2 ph2b ph2 dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2
+xin2 ph2b ph2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xipe ph2eb ph2e dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+xine ph2eb ph2e vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* input switch: long channels, as in the stage's own feedback switch, because short ones are
+* near threshold at mid-rail at ss cold
+xswn out ph2 bottom vss sg13_lv_nmos w=20u l=0.5u ng=4
+xswp out ph2b bottom dvdd sg13_lv_pmos w=20u l=0.3u ng=4
+
 * 250 fF sampling capacitor
 xcs top bottom cap_cmim w=12.85u l=12.85u
-xtop top ph2e vcmi vss sg13_lv_nmos w=4u l=0.13u
+
+* top-plate switch with a half-size dummy
+xtop top ph2e vcmi vss sg13_lv_nmos w=6u l=0.13u ng=2
+xdum top ph2eb top vss sg13_lv_nmos w=3u l=0.13u ng=1
+
 * 100 fF of its sub-ADC
 xcsub out vss cap_cmim w=8.1u l=8.1u
 cwout out vss 20f

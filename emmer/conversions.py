@@ -89,7 +89,10 @@ def extract(raw, warmup):
     first_gate = release_edges(raw, time, gate_start_level(ph2e), end)
     output_at_release = value_at(time, output, first_gate - 0.02e-9)
     load_start = first_fall_after(time, ph2, gate_start_level(ph2), end)
-    load_off = first_fall_after(time, ph2, swing_level(ph2, 0.1), end)
+    # the next stage's transmission gate is off once PH2 is low and its own ph2b is high
+    ph2b = need(raw, "v(xnextp.ph2b)")
+    load_off = np.maximum(first_fall_after(time, ph2, swing_level(ph2, 0.1), end),
+                          first_rise_after(time, ph2b, swing_level(ph2b, 0.9), end))
     output_at_load_release = value_at(time, output, load_start - 0.02e-9)
     output_late = value_at(time, output, end - LATE)
     output_cm = value_at(time, (need(raw, "v(voutp)") + need(raw, "v(voutn)")) / 2, end)
@@ -100,9 +103,9 @@ def extract(raw, warmup):
                        output_late, output_cm, ref_span)
 
 
-def falls_after(time, signal, level, starts):
-    """First falling crossing of level after each start, NaN where there is none."""
-    falls = np.append(crossings(time, signal, level, "fall"), np.nan)
+def falls_after(time, signal, level, starts, edge="fall"):
+    """First crossing of level after each start, NaN where there is none."""
+    falls = np.append(crossings(time, signal, level, edge), np.nan)
     index = np.searchsorted(falls[:-1], starts, side="right")
     return falls[index]
 
@@ -111,6 +114,13 @@ def first_fall_after(time, signal, level, starts):
     result = falls_after(time, signal, level, starts)
     if np.any(np.isnan(result)):
         raise ConversionError("no falling edge after the end of amplify")
+    return result
+
+
+def first_rise_after(time, signal, level, starts):
+    result = falls_after(time, signal, level, starts, "rise")
+    if np.any(np.isnan(result)):
+        raise ConversionError("no rising edge after the end of amplify")
     return result
 
 

@@ -48,6 +48,7 @@ def stage_run(inputs, residue_error=None, supply_current=1e-3, threshold_shift=N
         "v(ph2e)": square(time, 52e-9, 98e-9),
         "v(ph2)": square(time, 52e-9, 99e-9),
         "v(xdut.ck2)": square(time, 52e-9, 99.5e-9),
+        "v(xnextp.ph2b)": VDD - square(time, 52.05e-9, 99.05e-9),
         "v(voutp)": 0.6 + output / 2,
         "v(voutn)": 0.6 - output / 2,
         "v(nbp)": 0.6 + output / 2,

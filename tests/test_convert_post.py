@@ -64,8 +64,25 @@ def test_main_fails_on_missing_file(tmp_path):
 
 def test_release_order_known():
     _, _, result = post_convert.figures(stage_run(INPUTS), warmup=2)
-    # PH2 is off 99.08 ns into the cycle, the DAC gates start to fall at 99.51 ns
-    assert result["release_after_load_ns"] == pytest.approx(0.43, abs=0.02)
+    # the next stage's ph2b is high 99.14 ns into the cycle, after PH2 is low at 99.09 ns, and the
+    # DAC gates start to fall at 99.51 ns
+    assert result["release_after_load_ns"] == pytest.approx(0.37, abs=0.02)
+
+
+def test_release_waits_for_the_later_load_gate():
+    from synthetic import square
+    raw = stage_run(INPUTS)
+    raw["v(xnextp.ph2b)"] = 1.2 - square(raw["time"], 52e-9, 98.9e-9)
+    _, _, result = post_convert.figures(raw, warmup=2)
+    # now PH2 at 99.09 ns is the later one
+    assert result["release_after_load_ns"] == pytest.approx(0.42, abs=0.02)
+
+
+def test_missing_load_gate_fails():
+    raw = stage_run(INPUTS)
+    del raw["v(xnextp.ph2b)"]
+    with pytest.raises(ConversionError):
+        extract(raw, warmup=2)
 
 
 def test_release_before_load_is_negative():
