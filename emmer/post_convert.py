@@ -65,8 +65,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("raw", nargs="?", default=None)
     parser.add_argument("--warmup", type=int, default=2)
+    parser.add_argument("--name", default="convert.raw")
     args = parser.parse_args(argv)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "convert.raw")
+    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.name)
     try:
         conv, residue, result = figures(read_raw(path), args.warmup)
     except (OSError, RawFileError, ConversionError, WaveformError, ValueError) as error:
