@@ -4,7 +4,11 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt_1p20V_27C
 BENCH ?= convert
 
-.PHONY: all setup netlist test sim signoff clean
+CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_85C,ff_1p32V_m40C,ff_1p32V_85C
+CROSSINGS := ff_1p08V_85C,ss_1p32V_m40C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
+JOBS ?= 2
+
+.PHONY: all setup netlist test sim signoff clean random-corners crossings mismatch-extremes ramp
 
 all: netlist
 
@@ -27,6 +31,20 @@ sim: setup netlist
 
 signoff: setup netlist
 	signoff run signoff/stage.toml
+
+random-corners: setup netlist
+	signoff sim signoff/stage.toml random --corner $(CORNERS) -j $(JOBS) --out build/sweeps/random
+
+crossings: setup netlist
+	signoff sim sweeps/records.toml switches clocks stability startup array subadc --samples 0 \
+		--corner $(CROSSINGS) -j $(JOBS) --out build/sweeps/crossings
+
+ramp: setup netlist
+	signoff sim sweeps/records.toml ramp --corner $(CORNERS) -j $(JOBS) --out build/sweeps/ramp
+
+mismatch-extremes: setup netlist
+	signoff sim signoff/stage.toml array subadc testmode --corner ss_1p08V_m40C,ff_1p32V_85C \
+		-j $(JOBS) --out build/sweeps/mismatch
 
 clean:
 	rm -rf build

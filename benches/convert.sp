@@ -84,7 +84,7 @@ vsinn vinn_src 0 pwl(0 0.599800
 .param cmfb_start=0.67
 .ic v(xdut.cmfb)={cmfb_start}
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1

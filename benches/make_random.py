@@ -37,7 +37,7 @@ TAIL = """
 .param cmfb_start=0.67
 .ic v(xdut.cmfb)={{cmfb_start}}
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1

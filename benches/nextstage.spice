@@ -2,15 +2,15 @@
 .subckt nextstage out top bottom ph2 ph2e vcmi dvdd vss
 
 * local phase inverters
-xip2 ph2b ph2 dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2
-xin2 ph2b ph2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xip2 ph2b ph2 dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
+xin2 ph2b ph2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xipe ph2eb ph2e dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xine ph2eb ph2e vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* input switch: long channels, as in the stage's own feedback switch, because short ones are
+* input switch: long channels, as in the stage's own common-mode switches, because short ones are
 * near threshold at mid-rail at ss cold
-xswn out ph2 bottom vss sg13_lv_nmos w=20u l=0.5u ng=4
-xswp out ph2b bottom dvdd sg13_lv_pmos w=20u l=0.3u ng=4
+xswn out ph2 bottom vss sg13_lv_nmos w=10u l=0.5u ng=2
+xswp out ph2b bottom dvdd sg13_lv_pmos w=10u l=0.3u ng=2
 
 * 250 fF sampling capacitor
 xcs top bottom cap_cmim w=12.85u l=12.85u

@@ -55,7 +55,7 @@ rtdn8 tdn8_src tdn8 {rtest}
 .ic v(xdut.cmfb)={cmfb_start}
 
 * readings of 0.39 mV need the tighter tolerance
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -6,6 +6,13 @@
 * clocks; the internal phases are ck*, apart from the buffered PH1, PH2 and PH2E ports
 xclk CLK ck1 ck1b ck1e ck1eb ck2 ck2b ck2e ck2eb lat PH1 PH2 PH2E DVDD VSS clockgen
 
+* supply decoupling, 4.8 pF on each supply; without it a clock edge can draw its charge through
+* the supply's source resistance alone, and the transient stopped on VDD with a step too small
+xdecap1 VDD VSS cap_cmim w=40u l=40u m=1
+xdecap2 VDD VSS cap_cmim w=40u l=40u m=1
+xdecap3 DVDD VSS cap_cmim w=40u l=40u m=1
+xdecap4 DVDD VSS cap_cmim w=40u l=40u m=1
+
 * bias and amplifier
 xbias vbp vbpc vbn vbnc vcmi vbcmp VDD VSS bias
 * SUMP rises, VOUTP falls: the P summing node is the inverting input

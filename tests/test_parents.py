@@ -7,6 +7,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARENTS = ["spice/stage.spice", "spice/subadc.spice"]
+KIT_DEVICES = {"cap_cmim": 2, "rppd": 3, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4}
 
 
 def logical_lines(path):
@@ -43,7 +44,7 @@ def subckts(path):
 
 
 def known_ports():
-    ports = {}
+    ports = dict(KIT_DEVICES)
     for path in glob.glob(os.path.join(ROOT, "build/cells/*.spice")) + [os.path.join(ROOT, p) for p in PARENTS]:
         for name, body in subckts(path).items():
             ports[name] = len(body["ports"])
