@@ -9,6 +9,7 @@ from .waveform import crossings, value_at, mean_between
 
 DECISION_DELAY = 25e-9
 LATE = 5e-9
+EDGE_WINDOW = 2e-9
 
 
 class ConversionError(ValueError):
@@ -25,7 +26,7 @@ class Conversions:
     decisions: np.ndarray
     held: np.ndarray
     output_at_release: np.ndarray
-    output_at_load_release: np.ndarray
+    output_at_next_sample: np.ndarray
     release_margin: np.ndarray
     output_late: np.ndarray
     output_cm: np.ndarray
@@ -88,18 +89,20 @@ def extract(raw, warmup):
     output = need(raw, "v(voutp)") - need(raw, "v(voutn)")
     first_gate = release_edges(raw, time, gate_start_level(ph2e), end)
     output_at_release = value_at(time, output, first_gate - 0.02e-9)
-    load_start = first_fall_after(time, ph2, gate_start_level(ph2), end)
+    # the next stage samples on its top plate: its held charge stops following the output once
+    # PH2E starts to fall
+    next_sample = first_fall_after(time, ph2e, gate_start_level(ph2e), end - EDGE_WINDOW)
     # the next stage's transmission gate is off once PH2 is low and its own ph2b is high
     ph2b = need(raw, "v(xnextp.ph2b)")
     load_off = np.maximum(first_fall_after(time, ph2, swing_level(ph2, 0.1), end),
                           first_rise_after(time, ph2b, swing_level(ph2b, 0.9), end))
-    output_at_load_release = value_at(time, output, load_start - 0.02e-9)
+    output_at_next_sample = value_at(time, output, next_sample - 0.02e-9)
     output_late = value_at(time, output, end - LATE)
     output_cm = value_at(time, (need(raw, "v(voutp)") + need(raw, "v(voutn)")) / 2, end)
     ref_span = value_at(time, need(raw, "v(vrefp)") - need(raw, "v(vrefn)"), end)
 
     return Conversions(sample, end, release, vin, code, decisions, held,
-                       output_at_release, output_at_load_release, first_gate - load_off,
+                       output_at_release, output_at_next_sample, first_gate - load_off,
                        output_late, output_cm, ref_span)
 
 

@@ -29,7 +29,7 @@ def figures(raw, warmup):
     late = backend.input_referred_lsb(
         conv.output_late - backend.ideal_residue(conv.vin, conv.code))
     late -= np.mean(late)
-    held_gap = backend.input_referred_lsb(conv.held - conv.output_at_load_release)
+    held_gap = backend.input_referred_lsb(conv.held - conv.output_at_next_sample)
     output_move = backend.input_referred_lsb(conv.output_at_release - conv.held)
 
     result = {

@@ -108,3 +108,21 @@ def test_gain_error_needs_spread():
     flat = [0.0] * 8
     with pytest.raises(ConversionError):
         post_convert.figures(stage_run(flat), warmup=2)
+
+
+def test_held_against_output_before_the_next_stage_samples():
+    raw = stage_run(INPUTS)
+    time = raw["time"]
+    phase = np.mod(time, 100e-9)
+    # a kick on the output after PH2E has started to fall does not count
+    kicked = (phase > 98.05e-9) & (phase < 99.5e-9)
+    raw["v(voutp)"] = raw["v(voutp)"] + np.where(kicked, 0.002, 0.0)
+    _, _, result = post_convert.figures(raw, warmup=2)
+    assert result["held_vs_output_lsb"] == pytest.approx(0, abs=1e-6)
+
+    # a held value 0.4 LSB off in one conversion does
+    shifted = (time > 4 * 100e-9 + 98.05e-9) & (time < 5 * 100e-9)
+    raw["v(nbp)"] = raw["v(nbp)"] + np.where(shifted, 8 * backend.LSB * 0.4, 0.0)
+    _, _, result = post_convert.figures(raw, warmup=2)
+    mean = 0.4 / (len(INPUTS) - 2)
+    assert result["held_vs_output_lsb"] == pytest.approx(0.4 - mean, rel=1e-3)
