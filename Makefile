@@ -1,17 +1,27 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt_1p20V_27C
 BENCH ?= convert
 
-.PHONY: all setup netlist test sim signoff clean
+.PHONY: all setup layout netlist test sim signoff clean
 
 all: netlist
 
 setup:
 	python3 -m pip install -q -r requirements.txt
 
-netlist: $(NETLISTS)
+layout: build/layout/array.gds
+
+# magic reads its script from stdin on an error, so stdin is closed and the outputs are checked
+build/layout/array.gds: layout/array.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/array_magic.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ && test -s build/layout/array_magic.spice
+
+netlist: layout $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem

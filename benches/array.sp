@@ -56,7 +56,7 @@ let index = 0
 foreach unit vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbp7 vbp8 vbpf vbn1 vbn2 vbn3 vbn4 vbn5 vbn6 vbn7 vbn8 vbnf
   alter $unit acmag = 1
   ac lin 1 $freq $freq
-  let cap = abs(imag(i(vsump)) + imag(i(vsumn))) / (2 * pi * $freq)
+  let cap = abs(imag(i(vsump)) - imag(i(vsumn))) / (2 * pi * $freq)
   set capval = "$&cap"
   setplot const
   let caps[index] = $capval

@@ -71,46 +71,18 @@ tran 0.1n 1005n 0 1n
 set filetype=binary
 write testmode.raw
 
-* capacitances of this run's mismatch draw
+* capacitances of this run's mismatch draw, p1 to p8, pf, n1 to n8, nf
+* the names are those of the extracted array and change when it is redrawn; tests/test_array_post.py checks them against build/layout/array_magic.spice
 setplot const
 let caps = vector(18)
 let index = 0
-let caps[index] = @c.xdut.xarr.xcp1.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcp2.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcp3.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcp4.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcp5.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcp6.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcp7.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcp8.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcpf.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcn1.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcn2.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcn3.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcn4.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcn5.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcn6.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcn7.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcn8.c1[capacitance]
-let index = index + 1
-let caps[index] = @c.xdut.xarr.xcnf.c1[capacitance]
-let index = index + 1
+* a name that is missing must leave zero, which the post script refuses
+foreach unit x37 x9 x34 x17 x3 x20 x5 x19 x33 x13 x35 x27 x0 x16 x24 x2 x26 x7
+  let value = 0
+  let value = @c.xdut.xarr.{$unit}.c1[capacitance]
+  let caps[index] = value
+  let index = index + 1
+end
 print caps > testmode_caps.txt
 .endc
 .end

@@ -9,27 +9,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP1,CP2,CP3,CP4,CP5,CP6,CP7,CP8,CPF mod
 C {lab_pin.sym} 0 -30 0 0 {name=lP1 lab=SUMP}
 C {lab_pin.sym} 0 30 0 0 {name=lP2 lab=BPP1,BPP2,BPP3,BPP4,BPP5,BPP6,BPP7,BPP8,BPPF}
 T {9.08 x 9.08 um: 125 fF with the perimeter term} 30 -10 0 0 0.2 0.2 {}
-C {capa.sym} 300 0 0 0 {name=cwtP1,cwtP2,cwtP3,cwtP4,cwtP5,cwtP6,cwtP7,cwtP8,cwtPF value=3f}
-C {lab_pin.sym} 300 -30 0 0 {name=lP3 lab=SUMP}
-C {lab_pin.sym} 300 30 0 0 {name=lP4 lab=SHIELD}
-T {top plate to shield, every unit} 330 -10 0 0 0.2 0.2 {}
-C {capa.sym} 560 0 0 0 {name=cwbP1,cwbP2,cwbP3,cwbP4,cwbP5,cwbP6,cwbP7,cwbP8,cwbPF value=8f}
-C {lab_pin.sym} 560 -30 0 0 {name=lP5 lab=BPP1,BPP2,BPP3,BPP4,BPP5,BPP6,BPP7,BPP8,BPPF}
-C {lab_pin.sym} 560 30 0 0 {name=lP6 lab=SHIELD}
-T {bottom-plate line between shield lines} 590 -10 0 0 0.2 0.2 {}
 T {N side: 8 sampling units and the feedback unit, drawn alike} -40 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CN1,CN2,CN3,CN4,CN5,CN6,CN7,CN8,CNF model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=lN1 lab=SUMN}
 C {lab_pin.sym} 0 330 0 0 {name=lN2 lab=BPN1,BPN2,BPN3,BPN4,BPN5,BPN6,BPN7,BPN8,BPNF}
 T {9.08 x 9.08 um: 125 fF with the perimeter term} 30 290 0 0 0.2 0.2 {}
-C {capa.sym} 300 300 0 0 {name=cwtN1,cwtN2,cwtN3,cwtN4,cwtN5,cwtN6,cwtN7,cwtN8,cwtNF value=3f}
-C {lab_pin.sym} 300 270 0 0 {name=lN3 lab=SUMN}
-C {lab_pin.sym} 300 330 0 0 {name=lN4 lab=SHIELD}
-T {top plate to shield, every unit} 330 290 0 0 0.2 0.2 {}
-C {capa.sym} 560 300 0 0 {name=cwbN1,cwbN2,cwbN3,cwbN4,cwbN5,cwbN6,cwbN7,cwbN8,cwbNF value=8f}
-C {lab_pin.sym} 560 270 0 0 {name=lN5 lab=BPN1,BPN2,BPN3,BPN4,BPN5,BPN6,BPN7,BPN8,BPNF}
-C {lab_pin.sym} 560 330 0 0 {name=lN6 lab=SHIELD}
-T {bottom-plate line between shield lines} 590 290 0 0 0.2 0.2 {}
 T {dummy ring: 22 units, both plates on the shield} -40 490 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CD1,CD2,CD3,CD4,CD5,CD6,CD7,CD8,CD9,CD10,CD11,CD12,CD13,CD14,CD15,CD16,CD17,CD18,CD19,CD20,CD21,CD22 model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=lD1 lab=SHIELD}

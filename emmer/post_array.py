@@ -34,6 +34,12 @@ def ratios(caps):
     return (positive[:8] + negative[:8]) / (positive[8] + negative[8])
 
 
+def side_ratio_errors(caps):
+    """Errors of C_pk/C_pf and C_nk/C_nf against one, units 1 to 8 of each side."""
+    positive, negative = caps[:9], caps[9:]
+    return np.concatenate((positive[:8] / positive[8], negative[:8] / negative[8])) - 1
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "array_caps.txt")
@@ -49,6 +55,7 @@ def main(argv=None):
     unit_ratios = ratios(caps)
     for unit, ratio in enumerate(unit_ratios, start=1):
         print(f"ratio_{unit}_ppm = {(ratio - 1) * 1e6:.1f}")
+    print(f"ratio_error_max_pct = {np.max(np.abs(side_ratio_errors(caps))) * 100:.5f}")
     steps = step_errors_lsb(unit_ratios)
     print(f"step_error_max_lsb = {np.max(steps):.5f}")
     print(f"step_error_min_lsb = {np.min(steps):.5f}")

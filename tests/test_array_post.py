@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -41,6 +43,32 @@ def test_main_prints_dnl(tmp_path, capsys):
     assert float(line.split("=")[1]) == pytest.approx(0.004 * 64, rel=1e-3)
 
 
+def figure(out, name):
+    line = [l for l in out.splitlines() if l.startswith(name + " ")][0]
+    return float(line.split("=")[1])
+
+
+def test_side_ratio_errors_known():
+    caps = np.full(18, UNIT)
+    caps[5] *= 1.002   # p6
+    caps[17] *= 1.001  # nf
+    errors = post_array.side_ratio_errors(caps)
+    assert errors[5] == pytest.approx(0.002)
+    assert errors[8:] == pytest.approx(np.full(8, 1 / 1.001 - 1))
+    assert errors[:5] == pytest.approx(np.zeros(5))
+
+
+@pytest.mark.parametrize("first, second", [(1.0012, 0.9985), (0.9985, 1.0012)])
+def test_ratio_error_max_takes_the_worst_side(tmp_path, capsys, first, second):
+    caps = np.full(18, UNIT)
+    caps[1] *= first    # p2
+    caps[12] *= second  # n4
+    path = tmp_path / "caps.txt"
+    write(path, caps)
+    assert post_array.main([str(path)]) == 0
+    assert figure(capsys.readouterr().out, "ratio_error_max_pct") == pytest.approx(0.15, rel=1e-3)
+
+
 def test_short_file_fails(tmp_path):
     path = tmp_path / "caps.txt"
     write(path, np.full(17, UNIT))
@@ -59,3 +87,42 @@ def test_negative_cap_fails(tmp_path):
     path = tmp_path / "caps.txt"
     write(path, caps)
     assert post_array.main([str(path)]) == 1
+
+
+ROOT = Path(__file__).resolve().parents[1]
+UNIT_NODES = [("SUMP", f"BPP{k}") for k in [*range(1, 9), "F"]] + [("SUMN", f"BPN{k}") for k in [*range(1, 9), "F"]]
+
+
+def probed_units(deck):
+    lines = deck.read_text().splitlines()
+    loops = [line.split()[2:] for line in lines if line.strip().startswith("foreach unit ")]
+    assert len(loops) == 1, "testmode.sp must read the units in one foreach loop"
+    return [name.lower() for name in loops[0]]
+
+
+def drawn_units(netlist):
+    units = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[3] == "cap_cmim":
+            units[fields[0].lower()] = (fields[1], fields[2])
+    return units
+
+
+def test_testmode_probes_the_drawn_units():
+    netlist = ROOT / "build" / "layout" / "array_magic.spice"
+    assert netlist.is_file(), "run make layout first"
+    names = probed_units(ROOT / "benches" / "testmode.sp")
+    units = drawn_units(netlist)
+    assert [units.get(name) for name in names] == UNIT_NODES
+
+
+def test_probe_check_sees_a_swap(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(".subckt array SUMP SUMN\nX0 SUMP BPP2 cap_cmim l=9.08u w=9.08u\n"
+                       "X1 SUMP BPP1 cap_cmim l=9.08u w=9.08u\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\nforeach unit x0 x1\nend\n.endc\n")
+    units = drawn_units(netlist)
+    assert [units[name] for name in probed_units(deck)] == [("SUMP", "BPP2"), ("SUMP", "BPP1")]
+    assert [units[name] for name in probed_units(deck)] != UNIT_NODES[:2]
