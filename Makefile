@@ -14,7 +14,8 @@ setup:
 
 layout: build/layout/array.gds
 
-# magic reads its script from stdin on an error, so stdin is closed and the outputs are checked
+# an error stops the script before its quit and magic then waits on stdin, so stdin is closed
+# and the outputs are checked
 build/layout/array.gds: layout/array.tcl
 	@mkdir -p build/layout
 	rm -f $@ build/layout/array_magic.spice

@@ -72,7 +72,8 @@ set filetype=binary
 write testmode.raw
 
 * capacitances of this run's mismatch draw, p1 to p8, pf, n1 to n8, nf
-* the names are those of the extracted array and change when it is redrawn; tests/test_array_post.py checks them against build/layout/array_magic.spice
+* device names of the extracted array, which change when it is redrawn, so tests/test_array_post.py
+* checks them against build/layout/array_magic.spice
 setplot const
 let caps = vector(18)
 let index = 0
