@@ -1,4 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt_1p20V_27C
@@ -8,14 +9,24 @@ CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_85C,ff_1p32V_m40C,ff_1p32V_85C
 CROSSINGS := ff_1p08V_85C,ss_1p32V_m40C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
 JOBS ?= 2
 
-.PHONY: all setup netlist test sim signoff clean random-corners crossings mismatch-extremes ramp
+.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp
 
 all: netlist
 
 setup:
 	python3 -m pip install -q -r requirements.txt
 
-netlist: $(NETLISTS)
+layout: build/layout/array.gds
+
+# an error stops the script before its quit and magic then waits on stdin, so stdin is closed
+# and the outputs are checked
+build/layout/array.gds: layout/array.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/array_magic.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ && test -s build/layout/array_magic.spice
+
+netlist: layout $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
@@ -30,6 +41,7 @@ sim: setup netlist
 	signoff sim signoff/stage.toml $(BENCH) --corner $(CORNER)
 
 signoff: setup netlist
+	signoff run signoff/array.toml
 	signoff run signoff/stage.toml
 
 random-corners: setup netlist
