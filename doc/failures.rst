@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the first cut of the stage was designed, with its cause and its fix.
+Each failure met while the stage was designed, with its cause and its fix: first the first cut,
+then the second pass that closed the corners and drew the array.
 
 Clock generator and switch logic
 --------------------------------
@@ -200,3 +201,61 @@ Summing-node common mode in amplify
    With a half-size dummy on the top-plate switch, the summing nodes sat 6.6 mV above VCMI in
    amplify at tt (the stability bench stops beyond 5 mV). The dummy was resized by simulation
    (15, 11 and 8 um gave +6.6, +3.1 and -0.2 mV) to 8 um.
+
+Second pass
+-----------
+
+Bootstrap gate oxide above DVDD at the start of track
+   TRACK rises in about 60 ps, and the overlap capacitance of MXK and MXU kicked X, the gate of
+   MTOP, to 1.358 V at ff_1p32V_m40C while only the turning-off MXU held it. A 5 x 5 um
+   cap_cmim from X to VSS holds it, and it also adds about 40 mV of boost.
+
+Bootstrap gate ahead of its bottom plate at the hold edge
+   At ss_1p08V_m40C the wide MBOT pulled the bottom plate down faster than G could discharge
+   through MCAS and MDIS, so 1.129 V stood across MIN's gate oxide. MDIS is now 12 um and MCAS
+   16 um. The larger junctions on G cost boost, so the input switch's on-resistance rose from
+   228 to 315 ohm at ss_1p08V_85C, still under its 480 ohm row.
+
+Next stage's load lagging the output
+   The 0.13 um transmission gates of the next stage's input were near threshold at mid-rail at
+   ss_1p08V_m40C. Its bottom plate followed the last of the output's settling with a time
+   constant of about 8 ns and lagged it by 0.5 to 0.8 mV. The load now uses long-channel gates
+   like the stage's own common-mode switches.
+
+Oversized load switch
+   A first long-channel load of 20 um devices kicked the output by 3.5 mV when PH2 started to
+   fall. 10 um devices, like one unit's common-mode switch, have 0.4 ns with the 250 fF and
+   half the kick.
+
+End of amplify read after the load had kicked the output
+   The next stage samples on its top plate, so its held charge stops following the output when
+   PH2E falls. The figure compared the held residue with the output when PH2 starts to fall,
+   after the next stage's own top-plate and input switches had kicked the output by up to 2 mV.
+   It now takes the output just before PH2E starts to fall.
+
+Array drawn: MIM via spacing
+   The bottom-plate Via4 was 0.70 um from the MIM, under the 0.81 um rule (MIM.i). The Metal5
+   plate now extends on the south side and the via sits 0.84 um away.
+
+Array drawn: shield planes without slits
+   Shield planes on Metal1 to Metal3 wider than 30 um need slits (Slt.c). They are now strips
+   one unit row high.
+
+Array drawn: ideal wire loads in the schematic
+   The schematic's cw* capacitors cannot be drawn, so LVS refused them. They were removed once
+   the array was extracted.
+
+Array drawn: row-dependent ratio error
+   A unit in the middle row saw a unit of its own net above and below, one at the ring saw a
+   dummy on the shield, which gave 0.032 % between rows. A TopMetal1 shield line between rows
+   brought the largest error to 0.005 %.
+
+Array bench: coupling counted with the wrong sign
+   Summing the charge into both summing nodes counted the coupling to the other side's node
+   with the wrong sign for differential operation. Each unit's capacitance is now the charge
+   into its own summing node less that into the other.
+
+Probe names in an ngspice loop
+   ``@c.xdut.xarr.$unit.c1[capacitance]`` inside ``foreach`` silently kept the previous value
+   and needs ``{$unit}``, and backquote substitution in ``foreach`` crashed ngspice. The deck
+   zeroes the value before each read, so a device that is not found fails the post script.
