@@ -41,10 +41,14 @@ TAIL = """
 
 .control
 set num_threads=1
-tran 0.1n 1000n 0 1n
+
+* the settling run only has to find the CMFB node within a millivolt, so it runs coarse
+option reltol=1e-2
+tran 1n 1000n 0 2n
 meas tran cmfb_settled find v(xdut.cmfb) at=925n
 alterparam cmfb_start = $&cmfb_settled
 reset
+option reltol=1e-3
 tran 0.1n {stop}n 0 1n
 set filetype=binary
 write random.raw

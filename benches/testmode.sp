@@ -60,9 +60,9 @@ rtdn8 tdn8_src tdn8 {rtest}
 .control
 set num_threads=1
 set numdgt=12
-* the settling run needs no more than the convert bench's tolerance
-option reltol=1e-3
-tran 0.1n 1000n 0 1n
+* the settling run only has to find the CMFB node within a millivolt, so it runs coarse
+option reltol=1e-2
+tran 1n 1000n 0 2n
 meas tran cmfb_settled find v(xdut.cmfb) at=925n
 alterparam cmfb_start = $&cmfb_settled
 reset
