@@ -89,8 +89,9 @@ vsinn vinn_src 0 pwl(0 0.599800
 .control
 set num_threads=1
 
-* the settling run only has to find the CMFB node within a millivolt, so it runs coarse
-option reltol=1e-2
+* the settling run only has to find the CMFB node within a millivolt, so its steps may be longer;
+* reltol stays at 1e-3, because at 1e-2 a test-mode sample stopped with a step too small on VDD
+option reltol=1e-3
 tran 1n 1000n 0 2n
 meas tran cmfb_settled find v(xdut.cmfb) at=925n
 alterparam cmfb_start = $&cmfb_settled

@@ -141,3 +141,59 @@ Second review
        within 5 % of +1.
      - testmode prints ``fit_gain`` (row testmode_gain); tests/test_testmode_post.py covers
        the inverted and the dead path.
+
+Review of the first cut
+-----------------------
+
+The first landed design was reviewed by reading its netlists, decks and sign-off waveforms, with a
+clean-clone CI run and convert runs at the crossings of the specification's ranges. Each case
+below was repaired at its cause, and the last column names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The next stage's 0.13 um transmission gates are near threshold at mid-rail at
+       ss_1p08V_m40C, so its bottom plate lags the output by about 1 mV for 15 ns; at
+       ff_1p32V_m40C the held value jumps 1.3 mV when PH2E falls.
+     - end_of_amplify misses, partly from the bench's own load
+     - The load has long-channel input gates like one unit's common-mode switch (10/0.5 um n,
+       10/0.3 um p) and a top-plate switch with a half-size dummy. The cause of the miss was
+       that lag, and the figure was read when PH2 starts to fall, after the next stage's own
+       switches had kicked the output; the next stage's charge stops following the output when
+       PH2E falls, so the figure now takes the output just before PH2E starts to fall. The
+       release edge waits for the load's own ph2b as well as PH2.
+     - convert at ss_1p08V_m40C and ff_1p32V_m40C (row end_of_amplify) and at every corner
+       (row release_after_load); tests/test_convert_post.py has a kick after PH2E that must
+       not count and a held error that must.
+   * - 16
+     - The bootstrap's gate node overshoots DVDD by 28 to 48 mV: MTOP's gate X is kicked by
+       TRACK at the start of track (1.358 V at ff_1p32V_m40C), and G lags its bottom plate at
+       the hold edge (1.129 V across MIN at ss_1p08V_m40C).
+     - device reliability
+     - A 5 x 5 um cap_cmim holds X; MDIS and MCAS are 12 and 16 um so that G keeps up with the
+       bottom plate.
+     - switches at every corner, row bootstrap_stress: the largest voltage across a bootstrap
+       gate oxide at most 1.01 x DVDD.
+   * - 17
+     - A conversion deck with other inputs stopped at typical with a step too small on VDD at
+       the third clock edge, the input near mid-scale for two cycles.
+     - a user's own inputs may not simulate
+     - The stage has 4.8 pF of cap_cmim decoupling on VDD and on DVDD, so a clock edge no
+       longer draws its charge through the supply's source resistance alone. The failing deck
+       itself was not kept, so it was not rerun.
+     - random: 24 seeded random inputs, half within 0.3 mV of a threshold, common mode 0.57 to
+       0.63 V, two mid-scale cycles first, at tt in CI (rows random_function and
+       random_residue_error) and at every corner by ``make random-corners``.
+   * - 20
+     - tests/test_faults.py checked that each planted patch applies, which is part of the fault
+       check that signoff makes.
+     - a test of the sign-off tool in the project
+     - Removed; the project's tests cover only its own measurement code.
+     - signoff's fault check in CI.
