@@ -54,8 +54,9 @@ rtdn8 tdn8_src tdn8 {rtest}
 .param cmfb_start=0.67
 .ic v(xdut.cmfb)={cmfb_start}
 
-* readings of 0.39 mV need the tighter tolerance
-.options method=gear reltol=1e-4 klu
+* reltol 1e-3 read the same sample's unit errors within 1 uV of a run at 1e-4 (agreement
+* 0.00044 against 0.00031 LSB), far inside the row's 0.39 mV at the output
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
@@ -67,7 +68,7 @@ tran 1n 1000n 0 2n
 meas tran cmfb_settled find v(xdut.cmfb) at=925n
 alterparam cmfb_start = $&cmfb_settled
 reset
-option reltol=1e-4
+option reltol=1e-3
 tran 0.1n 1005n 0 1n
 set filetype=binary
 write testmode.raw
