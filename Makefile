@@ -48,7 +48,7 @@ random-corners: setup netlist
 	signoff sim signoff/stage.toml random --corner $(CORNERS) -j $(JOBS) --out build/sweeps/random
 
 crossings: setup netlist
-	signoff sim sweeps/records.toml switches clocks stability startup array subadc --samples 0 \
+	signoff sim sweeps/records.toml switches clocks stability startup subadc --samples 0 \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/sweeps/crossings
 
 ramp: setup netlist

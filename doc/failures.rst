@@ -259,3 +259,8 @@ Probe names in an ngspice loop
    ``@c.xdut.xarr.$unit.c1[capacitance]`` inside ``foreach`` silently kept the previous value
    and needs ``{$unit}``, and backquote substitution in ``foreach`` crashed ngspice. The deck
    zeroes the value before each read, so a device that is not found fails the post script.
+
+Coarse settling run stopped on VDD
+   Run at reltol 1e-2 to save time, the ten-cycle settling run of one test-mode sample stopped
+   at the fifth clock edge with a step too small on VDD, with or without KLU and with 1 ohm in
+   the supply. At reltol 1e-3 it runs, with a largest step of 2 ns instead of 1 ns (10 % faster).
