@@ -61,10 +61,9 @@ rtdn8 tdn8_src tdn8 {rtest}
 .control
 set num_threads=1
 set numdgt=12
-* the settling run only has to find the CMFB node within a millivolt, so its steps may be longer;
-* reltol stays at 1e-3, because at 1e-2 a test-mode sample stopped with a step too small on VDD
+* settling run: with reltol 1e-2 or steps of up to 2 ns it stopped on VDD at a clock edge
 option reltol=1e-3
-tran 1n 1000n 0 2n
+tran 0.1n 1000n 0 1n
 meas tran cmfb_settled find v(xdut.cmfb) at=925n
 alterparam cmfb_start = $&cmfb_settled
 reset

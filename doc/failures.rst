@@ -263,4 +263,7 @@ Probe names in an ngspice loop
 Coarse settling run stopped on VDD
    Run at reltol 1e-2 to save time, the ten-cycle settling run of one test-mode sample stopped
    at the fifth clock edge with a step too small on VDD, with or without KLU and with 1 ohm in
-   the supply. At reltol 1e-3 it runs, with a largest step of 2 ns instead of 1 ns (10 % faster).
+   the supply. At reltol 1e-3 with a largest step of 2 ns it ran there, but the random-input
+   deck's settling run then stopped the same way at ff_1p32V_m40C (at 702 ns, a ph1 edge) and
+   at ss_1p08V_m40C, with or without KLU. With steps of at most 1 ns it runs, so every
+   conversion deck keeps reltol 1e-3 and 1 ns.
