@@ -15,9 +15,10 @@ xswp out ph2b bottom dvdd sg13_lv_pmos w=10u l=0.3u ng=2
 * 250 fF sampling capacitor
 xcs top bottom cap_cmim w=12.85u l=12.85u
 
-* top-plate switch with a half-size dummy
-xtop top ph2e vcmi vss sg13_lv_nmos w=6u l=0.13u ng=2
-xdum top ph2eb top vss sg13_lv_nmos w=3u l=0.13u ng=1
+* top-plate switch and its half-size dummy, small because their charge splits with the input
+* gate's signal-dependent resistance into a gain error of the held sample (0.14 % with 6 um)
+xtop top ph2e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1
+xdum top ph2eb top vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * 100 fF of its sub-ADC
 xcsub out vss cap_cmim w=8.1u l=8.1u
