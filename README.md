@@ -108,22 +108,27 @@ and with unit k at the positive reference and unit 8 at the negative one it give
 
 | Path | Content |
 |---|---|
-| cells/*.sch | leaf cells as xschem schematics, with the reasons for their sizes beside the devices and estimated wire loads as cw* capacitors |
+| cells/*.sch | leaf cells as xschem schematics, with the reasons for their sizes beside the devices; the schematic cells carry estimated wire loads as cw* capacitors |
+| layout/array.tcl | the Magic script that draws the unit-capacitor array; layout/array_png.py makes doc/array_layout.png from its GDS |
 | spice/stage.spice, spice/subadc.spice | the hand-written parents |
-| benches/*.sp | ngspice decks, one a bench; harness.spice, amplify.spice and nextstage.spice are shared by several |
+| benches/*.sp | ngspice decks, one a bench; harness.spice, harness_core.spice, amplify.spice, nextstage.spice and idle_test.spice are shared by several, and make_random.py writes random.sp |
 | emmer/ | measurement code that the decks' post scripts run, with its tests in tests/ |
-| signoff/stage.toml | the sign-off configuration; it includes the locked limits in signoff/stage.limits.toml |
+| scripts/cpu_seconds.py | CPU seconds of a sign-off run, bench by bench, for doc/runs.rst |
+| signoff/stage.toml | the stage's sign-off configuration; it includes the locked limits in signoff/stage.limits.toml |
+| signoff/array.toml | the drawn array's sign-off configuration: DRC, LVS, extraction and its ratio row |
 | signoff/pending | every figure not met and every part not built yet, with its reason |
-| doc/ | design review, design failures and the record of runs |
+| sweeps/records.toml | the stage's configuration with the crossing corners and the supply-ramp bench, for the make targets whose results are recorded in doc/runs.rst |
+| doc/ | design review, design failures, the record of runs and the layout picture |
 
 ## Use
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Python 3 with pip, and
-`signoff`, the project's sign-off tool. `signoff run` prints its verdict last, and only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic, Netgen, KLayout,
+Python 3 with pip, and `signoff`, the project's sign-off tool. `signoff run` prints its verdict
+last, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
+in signoff/pending.
 
-Build the netlists and run the main bench (the whole stage converting at the typical corner):
+Build the netlists and the array layout, and run the main bench (the whole stage converting at
+the typical corner):
 
     make sim
 
@@ -132,8 +137,20 @@ Run the tests of the measurement code:
     make test
 
 `make sim BENCH=stability CORNER=ss_1p08V_m40C` runs another bench at another corner, and
-`make signoff` runs the whole sign-off, which takes a long time. CI runs `.ci/run`, which runs
-`make test`, then `signoff run signoff/stage.toml`, and prints signoff/pending.
+`make signoff` runs the whole sign-off of the array and the stage, which takes a long time. CI
+runs `.ci/run`, which runs `make test`, then `signoff run` on signoff/array.toml and
+signoff/stage.toml, and prints signoff/pending.
+
+Longer runs are make targets, and their results are recorded in doc/runs.rst, failures too:
+
+| Target | Runs |
+|---|---|
+| `make random-corners` | the seeded random-input conversion at the five corners |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges |
+| `make mismatch-extremes` | the mismatch rows (array, subadc, testmode) at ss_1p08V_m40C and ff_1p32V_85C |
+| `make ramp` | the whole stage converting after a supply ramp from zero, at the five corners |
+
+`JOBS=N` sets how many runs go in parallel (2 by default).
 
 ## References
 
