@@ -1,6 +1,6 @@
-* amplify-phase assembly of the stage from its leaf cells, for the ac and noise benches
-* dc values of the phase sources are the amplify state; their waveforms clock the circuit in the
-* transient that sets the amplify-phase bias
+* amplify-phase assembly of the stage from its leaf cells, for the ac and noise benches; CLK's dc
+* level is low, so the clock generator holds ph2 for .op, .ac and .noise, and its waveform clocks
+* the transient that sets the amplify-phase bias
 
 * substrate of the rppd resistors
 .global sub!
@@ -18,53 +18,76 @@ rrefn vrefn_src vrefn {rref}
 vsvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm {rref}
 
-* phases: ph1 0 to 49 ns, ph1e to 48 ns, ph2 51 to 99 ns, ph2e to 98.5 ns
-vsph1 ph1 0 dc 0 pulse({dvdd} 0 49n 0.2n 0.2n 51n 100n)
-vsph1b ph1b 0 dc {dvdd} pulse(0 {dvdd} 49n 0.2n 0.2n 51n 100n)
-vsph1e ph1e 0 dc 0 pulse({dvdd} 0 48n 0.2n 0.2n 52n 100n)
-vsph1eb ph1eb 0 dc {dvdd} pulse(0 {dvdd} 48n 0.2n 0.2n 52n 100n)
-vsph2 ph2 0 dc {dvdd} pulse(0 {dvdd} 51n 0.2n 0.2n 48n 100n)
-vsph2b ph2b 0 dc 0 pulse({dvdd} 0 51n 0.2n 0.2n 48n 100n)
-vsph2e ph2e 0 dc {dvdd} pulse(0 {dvdd} 51n 0.2n 0.2n 47.5n 100n)
+* clock, sampling first
+vsclk clk_src 0 dc 0 pulse({dvdd} 0 50n 0.2n 0.2n 49.8n 100n)
+rclk clk_src clk {rsrc}
+xclk clk ck1 ck1b ck1e ck1eb ck2 ck2b ck2e ck2eb lat ph1 ph2 ph2e dvdd 0 clockgen
 
-* every unit on the common mode in both phases, as in test mode at the offset reading
-vson on 0 {dvdd}
-vsoff off 0 0
+* input held at the common mode
+vsin vin_src 0 {vcm}
+rinp vin_src vinp {rsrc}
+rinn vin_src vinn {rsrc}
+
+* test mode at the offset reading: every unit samples VCM and stays there
+vstest test_src 0 {dvdd}
+rtest test_src test {rtest}
+vslow low_src 0 0
+rlow low_src low {rtest}
 
 * bias and amplifier; the amplifier outputs and the CMFB node reach the loop through probes
 xbias vbp vbpc vbn vbnc vcmi vbcmp vdd 0 bias
-xota sumn sump outp_x outn_x vcm ph1 ph1b ph2 ph2b vbp vbpc vbn vbnc cmfb_x cmg vdd 0 ota
+xota sumn sump outp_x outn_x vcm ck1 ck1b ck2 ck2b vbp vbpc vbn cmfb_x cmg vdd 0 ota
 vprp voutp outp_x dc 0 ac 0
 iprp 0 outp_x dc 0 ac 0
 vprn voutn outn_x dc 0 ac 0
 iprn 0 outn_x dc 0 ac 0
 vprc cmg cmfb_x dc 0 ac 0
 iprc 0 cmfb_x dc 0 ac 0
-xtopp sump vcmi ph1e ph1eb dvdd 0 topplate_switch
-xtopn sumn vcmi ph1e ph1eb dvdd 0 topplate_switch
+
+* top-plate switches; the sources in their VCMI paths carry the summing nodes' charge in ph1
+xtopp sump vcmip ck1e ck1eb dvdd 0 topplate_switch
+xtopn sumn vcmin ck1e ck1eb dvdd 0 topplate_switch
+vqp vcmip vcmi dc 0 ac 0
+vqn vcmin vcmi dc 0 ac 0
 cwsump sump 0 10f
 cwsumn sumn 0 10f
 
-* array and switches
+* array, shield on the common mode
 xarr sump sumn bpp1 bpp2 bpp3 bpp4 bpp5 bpp6 bpp7 bpp8 bppf bpn1 bpn2 bpn3 bpn4 bpn5 bpn6 bpn7 bpn8 bpnf vcm array
-xswp1 bpp1 vcm off vrefp vrefn vcm off on off on on off dvdd 0 unit_switch
-xswn1 bpn1 vcm off vrefn vrefp vcm off on off on on off dvdd 0 unit_switch
-xswp2 bpp2 vcm off vrefp vrefn vcm off on off on on off dvdd 0 unit_switch
-xswn2 bpn2 vcm off vrefn vrefp vcm off on off on on off dvdd 0 unit_switch
-xswp3 bpp3 vcm off vrefp vrefn vcm off on off on on off dvdd 0 unit_switch
-xswn3 bpn3 vcm off vrefn vrefp vcm off on off on on off dvdd 0 unit_switch
-xswp4 bpp4 vcm off vrefp vrefn vcm off on off on on off dvdd 0 unit_switch
-xswn4 bpn4 vcm off vrefn vrefp vcm off on off on on off dvdd 0 unit_switch
-xswp5 bpp5 vcm off vrefp vrefn vcm off on off on on off dvdd 0 unit_switch
-xswn5 bpn5 vcm off vrefn vrefp vcm off on off on on off dvdd 0 unit_switch
-xswp6 bpp6 vcm off vrefp vrefn vcm off on off on on off dvdd 0 unit_switch
-xswn6 bpn6 vcm off vrefn vrefp vcm off on off on on off dvdd 0 unit_switch
-xswp7 bpp7 vcm off vrefp vrefn vcm off on off on on off dvdd 0 unit_switch
-xswn7 bpn7 vcm off vrefn vrefp vcm off on off on on off dvdd 0 unit_switch
-xswp8 bpp8 vcm off vrefp vrefn vcm off on off on on off dvdd 0 unit_switch
-xswn8 bpn8 vcm off vrefn vrefp vcm off on off on on off dvdd 0 unit_switch
-xfbp bppf voutp vcm ph1 ph1b ph2 ph2b dvdd 0 fb_switch
-xfbn bpnf voutn vcm ph1 ph1b ph2 ph2b dvdd 0 fb_switch
+
+* input bootstraps
+xbsp vinp gp ck1 ck1b test dvdd 0 bootstrap
+xbsn vinn gn ck1 ck1b test dvdd 0 bootstrap
+
+* units and their logic as in the stage, decisions low
+xlog1 low low test low low ck1 ck1b ck2 ck2b up1 upb1 dn1 dnb1 cm1 cmb1 dvdd 0 unit_logic
+xswp1 bpp1 vinp gp vrefp vrefn vcm up1 upb1 dn1 dnb1 cm1 cmb1 dvdd 0 unit_switch
+xswn1 bpn1 vinn gn vrefn vrefp vcm up1 upb1 dn1 dnb1 cm1 cmb1 dvdd 0 unit_switch
+xlog2 low low test low low ck1 ck1b ck2 ck2b up2 upb2 dn2 dnb2 cm2 cmb2 dvdd 0 unit_logic
+xswp2 bpp2 vinp gp vrefp vrefn vcm up2 upb2 dn2 dnb2 cm2 cmb2 dvdd 0 unit_switch
+xswn2 bpn2 vinn gn vrefn vrefp vcm up2 upb2 dn2 dnb2 cm2 cmb2 dvdd 0 unit_switch
+xlog3 low low test low low ck1 ck1b ck2 ck2b up3 upb3 dn3 dnb3 cm3 cmb3 dvdd 0 unit_logic
+xswp3 bpp3 vinp gp vrefp vrefn vcm up3 upb3 dn3 dnb3 cm3 cmb3 dvdd 0 unit_switch
+xswn3 bpn3 vinn gn vrefn vrefp vcm up3 upb3 dn3 dnb3 cm3 cmb3 dvdd 0 unit_switch
+xlog4 low low test low low ck1 ck1b ck2 ck2b up4 upb4 dn4 dnb4 cm4 cmb4 dvdd 0 unit_logic
+xswp4 bpp4 vinp gp vrefp vrefn vcm up4 upb4 dn4 dnb4 cm4 cmb4 dvdd 0 unit_switch
+xswn4 bpn4 vinn gn vrefn vrefp vcm up4 upb4 dn4 dnb4 cm4 cmb4 dvdd 0 unit_switch
+xlog5 low low test low low ck1 ck1b ck2 ck2b up5 upb5 dn5 dnb5 cm5 cmb5 dvdd 0 unit_logic
+xswp5 bpp5 vinp gp vrefp vrefn vcm up5 upb5 dn5 dnb5 cm5 cmb5 dvdd 0 unit_switch
+xswn5 bpn5 vinn gn vrefn vrefp vcm up5 upb5 dn5 dnb5 cm5 cmb5 dvdd 0 unit_switch
+xlog6 low low test low low ck1 ck1b ck2 ck2b up6 upb6 dn6 dnb6 cm6 cmb6 dvdd 0 unit_logic
+xswp6 bpp6 vinp gp vrefp vrefn vcm up6 upb6 dn6 dnb6 cm6 cmb6 dvdd 0 unit_switch
+xswn6 bpn6 vinn gn vrefn vrefp vcm up6 upb6 dn6 dnb6 cm6 cmb6 dvdd 0 unit_switch
+xlog7 low low test low low ck1 ck1b ck2 ck2b up7 upb7 dn7 dnb7 cm7 cmb7 dvdd 0 unit_logic
+xswp7 bpp7 vinp gp vrefp vrefn vcm up7 upb7 dn7 dnb7 cm7 cmb7 dvdd 0 unit_switch
+xswn7 bpn7 vinn gn vrefn vrefp vcm up7 upb7 dn7 dnb7 cm7 cmb7 dvdd 0 unit_switch
+xlog8 low low test low low ck1 ck1b ck2 ck2b up8 upb8 dn8 dnb8 cm8 cmb8 dvdd 0 unit_logic
+xswp8 bpp8 vinp gp vrefp vrefn vcm up8 upb8 dn8 dnb8 cm8 cmb8 dvdd 0 unit_switch
+xswn8 bpn8 vinn gn vrefn vrefp vcm up8 upb8 dn8 dnb8 cm8 cmb8 dvdd 0 unit_switch
+
+* feedback units
+xfbp bppf voutp vcm ck1 ck1b ck2 ck2b dvdd 0 fb_switch
+xfbn bpnf voutn vcm ck1 ck1b ck2 ck2b dvdd 0 fb_switch
 
 * next stage
 vsnext vnext_src 0 {vcmi_next}
@@ -72,10 +95,14 @@ rnext vnext_src vcmi_next {rref}
 xnextp voutp ntp nbp ph2 ph2e vcmi_next dvdd 0 nextstage
 xnextn voutn ntn nbn ph2 ph2e vcmi_next dvdd 0 nextstage
 
-* amplify-phase bias holds, open in the transient and set from it afterwards; 1 Tohm lets
-* ngspice's gmin move the held nodes, so the holds close to 10 Mohm, noiseless
-rhsump sump hsum 1e15 noisy=0
-rhsumn sumn hsum 1e15 noisy=0
+* amplify-phase bias holds: open (1e15) in the transient, then 1 ohm in series with 1 TH, so the
+* operating point takes the transient's values while the holds stay open at every frequency of the
+* sweeps and the loops are read unloaded
+rlsump sump lsump 1e15 noisy=0
+lhsump lsump hsum 1e12
+rlsumn sumn lsumn 1e15 noisy=0
+lhsumn lsumn hsum 1e12
 vhsum hsum 0 0
-rhcmfb cmfb_x hcmfb 1e15 noisy=0
+rlcmfb cmfb_x lcmfb 1e15 noisy=0
+lhcmfb lcmfb hcmfb 1e12
 vhcmfb hcmfb 0 0

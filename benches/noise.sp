@@ -2,26 +2,31 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 * an estimate: ngspice has no periodic noise analysis, so the amplify-phase noise comes from .noise
 * about the amplify-phase bias and the sampling noise from kT/C on the summing node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
+.param rsrc=50 rtest=100
+.param fstart=1e5 fstop=1e11 fcharge=1e6
+.csparam noise_start={fstart} noise_stop={fstop} charge_hz={fcharge} clock_high={dvdd}
 
 .include nextstage.spice
 .include amplify.spice
 
-.ic v(cmfb_x)=0.65 v(sump)=0.37 v(sumn)=0.37
+* the settled CMFB node sits near VDD - 0.5 V at every corner; a start there settles it within a
+* few cycles
+.ic v(cmfb_x)={vdd-0.5} v(sump)=0.37 v(sumn)=0.37
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* bias: twenty clocked cycles from a rough start, read 3 ns before the end of the last amplify phase
-tran 0.1n 2000n 0 1n
+* bias: twelve clocked cycles, read 4 ns before the end of the last amplify phase
+tran 0.1n 1200n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum find sum_mean at=1996n
-meas tran hold_cmfb find v(cmfb_x) at=1996n
+meas tran hold_sum find sum_mean at=1196n
+meas tran hold_cmfb find v(cmfb_x) at=1196n
 alter vhsum dc = $&hold_sum
 alter vhcmfb dc = $&hold_cmfb
-alter rhsump resistance = 1e7
-alter rhsumn resistance = 1e7
-alter rhcmfb resistance = 1e7
+alter rlsump resistance = 1
+alter rlsumn resistance = 1
+alter rlcmfb resistance = 1
 
 op
 let bias_sum_mv = 1000 * v(hsum)
@@ -40,19 +45,56 @@ if cm_off > 10
   quit 1
 end
 let kelvin_now = @rvdd[temp] + 273.15
+set kelvin = "$&kelvin_now"
 
-* amplify-phase noise at the output from 1 kHz, referred to the input by the stage gain; the
-* probe source only names an input for .noise
+* units of this run, read from the array's instances
+let cs_p = @c.xarr.xcp1.c1[capacitance] + @c.xarr.xcp2.c1[capacitance] + @c.xarr.xcp3.c1[capacitance] + @c.xarr.xcp4.c1[capacitance] + @c.xarr.xcp5.c1[capacitance] + @c.xarr.xcp6.c1[capacitance] + @c.xarr.xcp7.c1[capacitance] + @c.xarr.xcp8.c1[capacitance]
+let cs_n = @c.xarr.xcn1.c1[capacitance] + @c.xarr.xcn2.c1[capacitance] + @c.xarr.xcn3.c1[capacitance] + @c.xarr.xcn4.c1[capacitance] + @c.xarr.xcn5.c1[capacitance] + @c.xarr.xcn6.c1[capacitance] + @c.xarr.xcn7.c1[capacitance] + @c.xarr.xcn8.c1[capacitance]
+let cf_p = @c.xarr.xcpf.c1[capacitance]
+let cf_n = @c.xarr.xcnf.c1[capacitance]
+let sampling_ff = 1e15 * (cs_p + cs_n) / 2
+let stage_gain = (cs_p / cf_p + cs_n / cf_n) / 2
+set gain = "$&stage_gain"
+set sampling = "$&sampling_ff"
+let feedback_ff = 1e15 * (cf_p + cf_n) / 2
+set feedback = "$&feedback_ff"
+
+* summing-node capacitance at the sampling-phase bias: CLK high, a differential ac charge through
+* the top-plate switches' VCMI paths
+alter vsclk dc = $&clock_high
+alter vqp acmag = 1
+alter vqn acmag = 1
+alter vqn acphase = 180
+op
+let ph1_sum_mv = 1000 * (v(sump) + v(sumn)) / 2
+let ph1_cm_mv = 500 * (v(voutp) + v(voutn))
+echo "sampling phase: summing nodes $&ph1_sum_mv mV, output cm $&ph1_cm_mv mV"
+ac lin 1 $&charge_hz $&charge_hz
+let csum_p = imag(-i(vqp) / v(sump)) / (2 * pi * charge_hz)
+let csum_n = imag(-i(vqn) / v(sumn)) / (2 * pi * charge_hz)
+let summing_p_ff = 1e15 * csum_p
+let summing_n_ff = 1e15 * csum_n
+let parasitic_ff = (summing_p_ff + summing_n_ff) / 2 - $sampling - $feedback
+
+* sampled kT/C of both summing nodes, referred to the input through the sampling units
+let sampled_uv = 1e6 * sqrt(1.380649e-23 * $kelvin * (csum_p + csum_n)) / (1e-15 * $sampling)
+set sampled = "$&sampled_uv"
+set summing_p = "$&summing_p_ff"
+set summing_n = "$&summing_n_ff"
+set parasitic = "$&parasitic_ff"
+alter vqp acmag = 0
+alter vqn acmag = 0
+alter vsclk dc = 0
+
+* amplify-phase noise at the output, referred to the input by the stage gain. The summing nodes
+* float, as in amplify; below fstart they would integrate leakage noise that the reset of every
+* cycle removes, so the integral starts there. The probe source only names an input for .noise.
 alter vprp acmag = 1
-noise v(voutp, voutn) vprp dec 20 1e3 1e11
-setplot noise2
-let amplify_uv = 1e6 * onoise_total / 8
-
-* sampled kT/C of each summing node, both sides: 8 units and the feedback unit of 125 fF and
-* about 260 fF of parasitic, referred to the input through the 1 pF of sampling units
-let csum = 9 * 125e-15 + 260e-15
-let sampled_uv = 1e6 * sqrt(2 * 1.380649e-23 * op1.kelvin_now * csum) / (8 * 125e-15)
+noise v(voutp, voutn) vprp dec 20 $&noise_start $&noise_stop
+let amplify_uv = 1e6 * onoise_total / $gain
+let sampled_uv = $sampled
 let input_noise_uv = sqrt(amplify_uv^2 + sampled_uv^2)
+echo "sampling units $sampling fF a side, stage gain $gain, summing nodes $summing_p and $summing_n fF, of which $parasitic fF parasitic"
 print amplify_uv sampled_uv input_noise_uv
 .endc
 .end

@@ -1,25 +1,28 @@
 stability: amplify-phase loops of the stage, Tian's probes at the amplifier outputs and the CMFB node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
+.param rsrc=50 rtest=100
 
 .include nextstage.spice
 .include amplify.spice
 
-.ic v(cmfb_x)=0.65 v(sump)=0.37 v(sumn)=0.37
+* the settled CMFB node sits near VDD - 0.5 V at every corner; a start there settles it within a
+* few cycles
+.ic v(cmfb_x)={vdd-0.5} v(sump)=0.37 v(sumn)=0.37
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* bias: twenty clocked cycles from a rough start, read 3 ns before the end of the last amplify phase
-tran 0.1n 2000n 0 1n
+* bias: twelve clocked cycles, read 4 ns before the end of the last amplify phase
+tran 0.1n 1200n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum find sum_mean at=1996n
-meas tran hold_cmfb find v(cmfb_x) at=1996n
+meas tran hold_sum find sum_mean at=1196n
+meas tran hold_cmfb find v(cmfb_x) at=1196n
 alter vhsum dc = $&hold_sum
 alter vhcmfb dc = $&hold_cmfb
-alter rhsump resistance = 1e7
-alter rhsumn resistance = 1e7
-alter rhcmfb resistance = 1e7
+alter rlsump resistance = 1
+alter rlsumn resistance = 1
+alter rlcmfb resistance = 1
 
 op
 let bias_sum_mv = 1000 * v(hsum)
@@ -39,11 +42,12 @@ if cm_off > 10
   quit 1
 end
 
-* differential loop: voltage then current injection, opposite on the two sides
+* differential loop: voltage then current injection, opposite on the two sides; the loop gain
+* and the static gain error are read at 1 kHz, where the holds are open
 alter vprp acmag = 1
 alter vprn acmag = 1
 alter vprn acphase = 180
-ac dec 40 1e4 1e10
+ac dec 40 1e3 1e10
 let vx = (v(outp_x) - v(outn_x)) / 2
 let ix = (i(vprp) - i(vprn)) / 2
 alter vprp acmag = 0
@@ -51,7 +55,7 @@ alter vprn acmag = 0
 alter iprp acmag = 1
 alter iprn acmag = 1
 alter iprn acphase = 180
-ac dec 40 1e4 1e10
+ac dec 40 1e3 1e10
 let vx = (v(outp_x) - v(outn_x)) / 2
 let ix = (i(vprp) - i(vprn)) / 2
 let tv = -ac1.vx / (ac1.vx + 1)
@@ -64,17 +68,18 @@ meas ac phase_at_crossover find loop_phase at=crossover_hz
 let phase_margin_deg = 180 + phase_at_crossover
 let crossover_mhz = crossover_hz / 1e6
 let loop_gain_db = db(loop_mag[0])
-print phase_margin_deg crossover_mhz loop_gain_db
+let gain_error_pct = 100 / (1 + loop_mag[0])
+print phase_margin_deg crossover_mhz loop_gain_db gain_error_pct
 
 * common-mode loop through the CMFB: voltage then current injection at its gate node
 alter iprp acmag = 0
 alter iprn acmag = 0
 alter vprc acmag = 1
-ac dec 40 1e4 1e10
+ac dec 40 1e3 1e10
 let vx = v(cmfb_x)
 alter vprc acmag = 0
 alter iprc acmag = 1
-ac dec 40 1e4 1e10
+ac dec 40 1e3 1e10
 let ix = i(vprc)
 let tv = -ac3.vx / (ac3.vx + 1)
 let ti = -(1 + ix) / ix

@@ -1,65 +1,109 @@
-bias start-up from a supply ramp
-
+startup: bias start-up from a supply ramp, loaded by the whole stage
 .param ramp_us=1
+.param vcm=0.6 vref=0.25 vcmi_next=0.35
+.param rsrc=50 rref=10
+.param tolerance_mv=0.5
+
+.include ../spice/stage.spice
+.include ../spice/subadc.spice
+
+* substrate of the rppd resistors
 .global sub!
 vsub sub! 0 0
 
-* supply ramp through the source resistance
-vsup vsupply 0 pwl(0 0 100n 0 {100n + ramp_us*1u} {vdd})
-rsup vsupply vdd 10
+* every supply, reference and level ramps together from 100 ns
+.param tstart=100n tramp={ramp_us*1u}
+vsvdd vdd_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
+rvdd vdd_src vdd 10
+vsdvdd dvdd_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {dvdd})
+rdvdd dvdd_src dvdd 10
+vsrefp vrefp_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vcm+vref})
+rrefp vrefp_src vrefp {rref}
+vsrefn vrefn_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vcm-vref})
+rrefn vrefn_src vrefn {rref}
+vsvcm vcm_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vcm})
+rvcm vcm_src vcm {rref}
+rrefpl vrefp_src vrefp_ladder {rref}
+rrefnl vrefn_src vrefn_ladder {rref}
 
-xbias vbp vbpc vbn vbnc vcmi vbcmp vdd 0 bias
+* clock held high, so the stage rests in the sampling phase; input at the common mode
+rclk dvdd_src clk {rsrc}
+rinp vcm_src vinp {rsrc}
+rinn vcm_src vinn {rsrc}
+rtest test 0 1k
 
-* ota loads: tail copy carries the measured current
-xtail vdd vbp mirror vdd sg13_lv_pmos w=80u l=0.4u ng=20 m=1
-vmeas mirror 0 0
-xtop vdd vbp vdd vdd sg13_lv_pmos w=24u l=0.4u ng=8 m=1
-xcasp vdd vbpc vdd vdd sg13_lv_pmos w=24u l=0.2u ng=8 m=1
-xfold 0 vbn 0 0 sg13_lv_nmos w=128u l=2u ng=32 m=1
-xcasn 0 vbnc 0 0 sg13_lv_nmos w=48u l=1u ng=8 m=1
-xtopplate 0 vcmi 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-ccmi vcmi 0 1.4p
+xdut vdd 0 dvdd vinp vinn vrefp vrefn vcm vrefp_ladder vrefn_ladder clk test
++ test test test test test test test test
++ test test test test test test test test
++ voutp voutn q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ph1 ph2 ph2e stage
 
-* comparator mirrors
-xcomp 0 vbcmp 0 0 sg13_lv_nmos w=28u l=1u ng=14 m=1
+* next stage
+vsnext vnext_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vcmi_next})
+rnext vnext_src vcmi_next {rref}
+xnextp voutp ntp nbp ph2 ph2e vcmi_next dvdd 0 nextstage
+xnextn voutn ntn nbn ph2 ph2e vcmi_next dvdd 0 nextstage
+
+.include nextstage.spice
+
+* floating nodes of the held sampling phase (the CMFB node) need a path for the operating point
+.options rshunt=1e12
+.options method=gear reltol=1e-4
 
 .tran 10n {100n + ramp_us*1u + 10u}
-.options method=gear reltol=1e-4
+.csparam ramp_end={tstart+tramp} tolerance={tolerance_mv*1e-3}
 
 .control
 set num_threads=1
-save v(vsupply) v(vdd) i(vmeas) v(vcmi)
+echo "startup: bias loaded by the real amplifier, top-plate switches, array and the fourteen comparators of the sub-ADC, stage held in the sampling phase"
+save v(vdd) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vcmi) v(xdut.vbcmp)
 run
 let npts = length(time)
-let ifinal = i(vmeas)[npts-1]
-let vfinal = v(vsupply)[npts-1]
 let tstop = time[npts-1]
-let vramp = 0.999*vfinal
-meas tran tramp when v(vsupply)=vramp rise=1
+
+* a dead core leaves the PMOS gates at VDD and the NMOS gates at ground
+let vdd_end = v(vdd)[npts-1]
+let vbp_end = v(xdut.vbp)[npts-1]
+let vbn_end = v(xdut.vbn)[npts-1]
+let vbcmp_end = v(xdut.vbcmp)[npts-1]
+if vdd_end - vbp_end < 0.2
+  echo start-up failed: VBP at $&vbp_end V
+  quit 1
+end
+if vbn_end < 0.2
+  echo start-up failed: VBN at $&vbn_end V
+  quit 1
+end
+if vbcmp_end < 0.2
+  echo start-up failed: VBCMP at $&vbcmp_end V
+  quit 1
+end
+
+* each bias line within tolerance_mv of its final value; 0.5 mV holds the mirrored currents to 1%
+* up to gm/Id = 20
+let error_vbp = abs(v(xdut.vbp) - vbp_end)
+let error_vbpc = abs(v(xdut.vbpc) - v(xdut.vbpc)[npts-1])
+let error_vbn = abs(v(xdut.vbn) - vbn_end)
+let error_vbnc = abs(v(xdut.vbnc) - v(xdut.vbnc)[npts-1])
+let error_vcmi = abs(v(xdut.vcmi) - v(xdut.vcmi)[npts-1])
+let error_vbcmp = abs(v(xdut.vbcmp) - vbcmp_end)
+let worst = error_vbp
+let worst = (worst + error_vbpc + abs(worst - error_vbpc)) / 2
+let worst = (worst + error_vbn + abs(worst - error_vbn)) / 2
+let worst = (worst + error_vbnc + abs(worst - error_vbnc)) / 2
+let worst = (worst + error_vcmi + abs(worst - error_vcmi)) / 2
+let worst = (worst + error_vbcmp + abs(worst - error_vbcmp)) / 2
 let tcheck = tstop - 2u
-meas tran icheck find i(vmeas) at=tcheck
-let drift = abs(icheck/ifinal - 1)
-let err = abs(i(vmeas)/ifinal - 1)
-meas tran tlast when err=0.01 fall=last
-* a dead or runaway core ends far outside 80 to 600 uA at every corner
-if ifinal < 80u
-  echo start-up failed: mirror current $&ifinal
+meas tran drift max worst from=$&tcheck to=$&tstop
+if drift > tolerance
+  echo not settled: bias lines move $&drift V in the last 2 us
   quit 1
 end
-if ifinal > 600u
-  echo runaway: mirror current $&ifinal
-  quit 1
-end
-if drift > 0.002
-  echo not settled: drift $&drift in the last 2 us
-  quit 1
-end
-let settle = tlast - tramp
+meas tran tlast when worst=$&tolerance fall=last
+let settle = tlast - ramp_end
 if settle < 0
   let settle = 0
 end
-let settle_us = settle*1e6
-let mirror_ua = ifinal*1e6
-print mirror_ua settle_us
+let settle_us = settle * 1e6
+print settle_us
 .endc
 .end

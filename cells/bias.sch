@@ -69,7 +69,7 @@ C {lab_pin.sym} 700 500 0 0 {name=l39 lab=VN}
 C {lab_pin.sym} 740 470 0 0 {name=l40 lab=VBPC}
 C {lab_pin.sym} 740 530 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 740 500 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 500 0 0 {name=M11 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 500 0 0 {name=M11 l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 500 0 0 {name=l43 lab=VBPC}
 C {lab_pin.sym} 1000 470 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} 1000 530 0 0 {name=l45 lab=VBPC}
@@ -84,13 +84,12 @@ C {lab_pin.sym} 1480 500 0 0 {name=l51 lab=VBNC}
 C {lab_pin.sym} 1520 470 0 0 {name=l52 lab=VBNC}
 C {lab_pin.sym} 1520 530 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 1520 500 0 0 {name=l54 lab=VSS}
-T {length sets the sink headroom at the fold} 1460 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 500 0 0 {name=M18 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 500 0 0 {name=l55 lab=VPG}
 C {lab_pin.sym} 1780 470 0 0 {name=l56 lab=VDD}
 C {lab_pin.sym} 1780 530 0 0 {name=l57 lab=VBN}
 C {lab_pin.sym} 1780 500 0 0 {name=l58 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 500 0 0 {name=M19 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 500 0 0 {name=M19 l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 500 0 0 {name=l59 lab=VBN}
 C {lab_pin.sym} 2040 470 0 0 {name=l60 lab=VBN}
 C {lab_pin.sym} 2040 530 0 0 {name=l61 lab=VSS}

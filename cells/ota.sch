@@ -16,7 +16,6 @@ C {ipin.sym} -300 420 0 0 {name=p8 lab=PH2B}
 C {ipin.sym} -300 460 0 0 {name=p9 lab=VBP}
 C {ipin.sym} -300 500 0 0 {name=p10 lab=VBPC}
 C {ipin.sym} -300 540 0 0 {name=p11 lab=VBN}
-C {ipin.sym} -300 580 0 0 {name=p12 lab=VBNC}
 C {iopin.sym} -300 620 0 0 {name=p13 lab=CMFB}
 C {ipin.sym} -300 660 0 0 {name=p14 lab=CMG}
 C {iopin.sym} -300 700 0 0 {name=p15 lab=VDD}
@@ -27,46 +26,46 @@ C {lab_pin.sym} 180 100 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 220 70 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 220 130 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=M1 l=0.25u w=224u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=M1 l=0.15u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 100 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 480 70 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=FOLDP}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=TAIL}
-T {large area against flicker noise, body on source for tail headroom at ss cold} 420 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=M2 l=0.25u w=224u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small gate area keeps the summing-node load and the sampled kT/C low, body on source for tail headroom at ss cold} 420 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=M2 l=0.15u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 100 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 740 70 0 0 {name=l10 lab=TAIL}
 C {lab_pin.sym} 740 130 0 0 {name=l11 lab=FOLDN}
 C {lab_pin.sym} 740 100 0 0 {name=l12 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=M3 l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=M3 l=2u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 100 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 1000 70 0 0 {name=l14 lab=FOLDP}
 C {lab_pin.sym} 1000 130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 lab=VSS}
-T {low gm/id keeps the sink noise small} 940 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=M4 l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long against noise, wide to stay saturated under the boosted FOLDP at ff hot} 940 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=M4 l=2u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 100 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} 1260 70 0 0 {name=l18 lab=FOLDN}
 C {lab_pin.sym} 1260 130 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M24 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M24 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 100 0 0 {name=l21 lab=CMT}
 C {lab_pin.sym} 1520 70 0 0 {name=l22 lab=FOLDP}
 C {lab_pin.sym} 1520 130 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=VSS}
 T {trim share of the fold current keeps CMT fast} 1460 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=M25 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=M25 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 100 0 0 {name=l25 lab=CMT}
 C {lab_pin.sym} 1780 70 0 0 {name=l26 lab=FOLDN}
 C {lab_pin.sym} 1780 130 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1780 100 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 100 0 0 {name=M5 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 100 0 0 {name=l29 lab=VBNC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 100 0 0 {name=M5 l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 100 0 0 {name=l29 lab=BNP}
 C {lab_pin.sym} 2040 70 0 0 {name=l30 lab=GP}
 C {lab_pin.sym} 2040 130 0 0 {name=l31 lab=FOLDP}
 C {lab_pin.sym} 2040 100 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M6 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 300 0 0 {name=l33 lab=VBNC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M6 l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 300 0 0 {name=l33 lab=BNN}
 C {lab_pin.sym} 220 270 0 0 {name=l34 lab=GN}
 C {lab_pin.sym} 220 330 0 0 {name=l35 lab=FOLDN}
 C {lab_pin.sym} 220 300 0 0 {name=l36 lab=VSS}
@@ -123,7 +122,7 @@ C {lab_pin.sym} 1480 500 0 0 {name=l73 lab=CMS}
 C {lab_pin.sym} 1520 470 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 1520 530 0 0 {name=l75 lab=CMT}
 C {lab_pin.sym} 1520 500 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 500 0 0 {name=M23 l=2u w=6.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 500 0 0 {name=M23 l=2u w=12.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 500 0 0 {name=l77 lab=CMT}
 C {lab_pin.sym} 1780 470 0 0 {name=l78 lab=CMT}
 C {lab_pin.sym} 1780 530 0 0 {name=l79 lab=VSS}
@@ -139,38 +138,38 @@ C {lab_pin.sym} 440 700 0 0 {name=l85 lab=GN}
 C {lab_pin.sym} 480 670 0 0 {name=l86 lab=OUTN}
 C {lab_pin.sym} 480 730 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 480 700 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 700 0 0 {name=M15 l=0.4u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 700 0 0 {name=M15 l=0.4u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 700 0 0 {name=l89 lab=CMS}
 C {lab_pin.sym} 740 670 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 740 730 0 0 {name=l91 lab=OUTP}
 C {lab_pin.sym} 740 700 0 0 {name=l92 lab=VDD}
 T {M15 to M18 copy M21 ten times over, so the output current tracks the first-stage common mode} 680 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 700 0 0 {name=M16 l=0.4u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 700 0 0 {name=M16 l=0.4u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 700 0 0 {name=l93 lab=CMS}
 C {lab_pin.sym} 1000 670 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 1000 730 0 0 {name=l95 lab=OUTN}
 C {lab_pin.sym} 1000 700 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 700 0 0 {name=M17 l=0.4u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 700 0 0 {name=M17 l=0.4u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 700 0 0 {name=l97 lab=CMG}
 C {lab_pin.sym} 1260 670 0 0 {name=l98 lab=VDD}
 C {lab_pin.sym} 1260 730 0 0 {name=l99 lab=OUTP}
 C {lab_pin.sym} 1260 700 0 0 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 700 0 0 {name=M18 l=0.4u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 700 0 0 {name=M18 l=0.4u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 700 0 0 {name=l101 lab=CMG}
 C {lab_pin.sym} 1520 670 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 1520 730 0 0 {name=l103 lab=OUTN}
 C {lab_pin.sym} 1520 700 0 0 {name=l104 lab=VDD}
 T {miller compensation} 200 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=R1 w=1u l=3u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=R1 w=1u l=7u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 870 0 0 {name=l105 lab=GP}
 C {lab_pin.sym} 200 930 0 0 {name=l106 lab=ZP}
-C {sg13g2_pr/rppd.sym} 460 900 0 0 {name=R2 w=1u l=3u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 900 0 0 {name=R2 w=1u l=7u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 870 0 0 {name=l107 lab=GN}
 C {lab_pin.sym} 460 930 0 0 {name=l108 lab=ZN}
-C {sg13g2_pr/cap_cmim.sym} 720 900 0 0 {name=C1 model=cap_cmim w=16.0e-6 l=16.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 900 0 0 {name=C1 model=cap_cmim w=19.0e-6 l=19.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 870 0 0 {name=l109 lab=ZP}
 C {lab_pin.sym} 720 930 0 0 {name=l110 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 980 900 0 0 {name=C2 model=cap_cmim w=16.0e-6 l=16.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 900 0 0 {name=C2 model=cap_cmim w=19.0e-6 l=19.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 870 0 0 {name=l111 lab=ZN}
 C {lab_pin.sym} 980 930 0 0 {name=l112 lab=OUTN}
 T {switched-capacitor common-mode feedback} 200 940 0 0 0.2 0.2 {}
@@ -316,3 +315,26 @@ C {lab_pin.sym} 1760 1930 0 0 {name=l214 lab=VSS}
 C {capa.sym} 2020 1900 0 0 {name=cw8 value=3f}
 C {lab_pin.sym} 2020 1870 0 0 {name=l215 lab=TAIL}
 C {lab_pin.sym} 2020 1930 0 0 {name=l216 lab=VSS}
+T {cascode boosters} 200 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MB1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 2100 0 0 {name=l217 lab=FOLDP}
+C {lab_pin.sym} 220 2070 0 0 {name=l218 lab=BNP}
+C {lab_pin.sym} 220 2130 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 220 2100 0 0 {name=l220 lab=VSS}
+T {its gate-source voltage sets FOLDP, low enough to leave the cascode saturated at ss cold} 160 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 2100 0 0 {name=MB2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2100 0 0 {name=l221 lab=FOLDN}
+C {lab_pin.sym} 480 2070 0 0 {name=l222 lab=BNN}
+C {lab_pin.sym} 480 2130 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 480 2100 0 0 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2100 0 0 {name=MB3 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 2100 0 0 {name=l225 lab=VBP}
+C {lab_pin.sym} 740 2070 0 0 {name=l226 lab=VDD}
+C {lab_pin.sym} 740 2130 0 0 {name=l227 lab=BNP}
+C {lab_pin.sym} 740 2100 0 0 {name=l228 lab=VDD}
+T {about 15 uA puts the booster loops well above the main crossover} 680 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 2100 0 0 {name=MB4 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2100 0 0 {name=l229 lab=VBP}
+C {lab_pin.sym} 1000 2070 0 0 {name=l230 lab=VDD}
+C {lab_pin.sym} 1000 2130 0 0 {name=l231 lab=BNN}
+C {lab_pin.sym} 1000 2100 0 0 {name=l232 lab=VDD}

@@ -9,7 +9,7 @@ xclk CLK ck1 ck1b ck1e ck1eb ck2 ck2b ck2e ck2eb lat PH1 PH2 PH2E DVDD VSS clock
 * bias and amplifier
 xbias vbp vbpc vbn vbnc vcmi vbcmp VDD VSS bias
 * SUMP rises, VOUTP falls: the P summing node is the inverting input
-xota SUMN SUMP VOUTP VOUTN VCM ck1 ck1b ck2 ck2b vbp vbpc vbn vbnc cmfb cmfb VDD VSS ota
+xota SUMN SUMP VOUTP VOUTN VCM ck1 ck1b ck2 ck2b vbp vbpc vbn cmfb cmfb VDD VSS ota
 xtopp SUMP vcmi ck1e ck1eb DVDD VSS topplate_switch
 xtopn SUMN vcmi ck1e ck1eb DVDD VSS topplate_switch
 cwsump SUMP VSS 10f
