@@ -18,8 +18,8 @@ rrefn vrefn_src vrefn {rref}
 vsvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm {rref}
 
-* clock, sampling first
-vsclk clk_src 0 dc 0 pulse({dvdd} 0 50n 0.2n 0.2n 49.8n 100n)
+* clock, sampling first; clock_dc is the level for .op, .ac and .noise
+vsclk clk_src 0 dc {clock_dc} pulse({dvdd} 0 50n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk {rsrc}
 xclk clk ck1 ck1b ck1e ck1eb ck2 ck2b ck2e ck2eb lat ph1 ph2 ph2e dvdd 0 clockgen
 
@@ -98,11 +98,11 @@ xnextn voutn ntn nbn ph2 ph2e vcmi_next dvdd 0 nextstage
 * amplify-phase bias holds: open (1e15) in the transient, then 1 ohm in series with 1 TH, so the
 * operating point takes the transient's values while the holds stay open at every frequency of the
 * sweeps and the loops are read unloaded
-rlsump sump lsump 1e15 noisy=0
+rlsump sump lsump {hold_ohm} noisy=0
 lhsump lsump hsum 1e12
-rlsumn sumn lsumn 1e15 noisy=0
+rlsumn sumn lsumn {hold_ohm} noisy=0
 lhsumn lsumn hsum 1e12
-vhsum hsum 0 0
-rlcmfb cmfb_x lcmfb 1e15 noisy=0
+vhsum hsum 0 {hold_sum}
+rlcmfb cmfb_x lcmfb {hold_ohm} noisy=0
 lhcmfb lcmfb hcmfb 1e12
-vhcmfb hcmfb 0 0
+vhcmfb hcmfb 0 {hold_cmfb}

@@ -3,6 +3,7 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 * about the amplify-phase bias and the sampling noise from kT/C on the summing node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
 .param rsrc=50 rtest=100
+.param clock_dc=0 hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
 .param fstart=1e5 fstop=1e11 fcharge=1e6
 .csparam noise_start={fstart} noise_stop={fstop} charge_hz={fcharge} clock_high={dvdd}
 
@@ -17,23 +18,34 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 .control
 set num_threads=1
 
-* bias: twelve clocked cycles, read 4 ns before the end of the last amplify phase
-tran 0.1n 1200n 0 1n
+* bias: eleven clocked cycles and most of a twelfth amplify phase
+tran 0.1n 1190n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum find sum_mean at=1196n
-meas tran hold_cmfb find v(cmfb_x) at=1196n
-alter vhsum dc = $&hold_sum
-alter vhcmfb dc = $&hold_cmfb
-alter rlsump resistance = 1
-alter rlsumn resistance = 1
-alter rlcmfb resistance = 1
+meas tran hold_sum_tran find sum_mean at=1186n
+meas tran hold_cmfb_tran find v(cmfb_x) at=1186n
 
+* the operating points start afresh: from the transient's last state ngspice found one at ss and
+* ff cold with the clock generator out of its amplify state
+alterparam hold_sum = $&hold_sum_tran
+alterparam hold_cmfb = $&hold_cmfb_tran
+alterparam hold_ohm = 1
+reset
 op
 let bias_sum_mv = 1000 * v(hsum)
 let bias_vcmi_mv = 1000 * v(vcmi)
 let bias_cm_mv = 500 * (v(voutp) + v(voutn))
 let bias_vcm_mv = 1000 * v(vcm)
 echo "bias: summing nodes $&bias_sum_mv mV against VCMI $&bias_vcmi_mv mV, output cm $&bias_cm_mv mV against VCM $&bias_vcm_mv mV"
+let ph2_level = v(ck2) / v(dvdd)
+let ph1_level = v(ck1) / v(dvdd)
+if ph2_level < 0.9
+  echo "noise: ph2 is not asserted at the operating point, no figure"
+  quit 1
+end
+if ph1_level > 0.1
+  echo "noise: ph1 is asserted at the operating point, no figure"
+  quit 1
+end
 let sum_off = abs(bias_sum_mv - bias_vcmi_mv)
 let cm_off = abs(bias_cm_mv - bias_vcm_mv)
 if sum_off > 5
@@ -59,9 +71,18 @@ set sampling = "$&sampling_ff"
 let feedback_ff = 1e15 * (cf_p + cf_n) / 2
 set feedback = "$&feedback_ff"
 
+* amplify-phase noise at the output, referred to the input by the stage gain. The summing nodes
+* float, as in amplify; below fstart they would integrate leakage noise that the reset of every
+* cycle removes, so the integral starts there. The probe source only names an input for .noise.
+alter vprp acmag = 1
+noise v(voutp, voutn) vprp dec 20 $&noise_start $&noise_stop
+let amplify_uv = 1e6 * onoise_total / $gain
+set amplify = "$&amplify_uv"
+
 * summing-node capacitance at the sampling-phase bias: CLK high, a differential ac charge through
 * the top-plate switches' VCMI paths
-alter vsclk dc = $&clock_high
+alterparam clock_dc = $&clock_high
+reset
 alter vqp acmag = 1
 alter vqn acmag = 1
 alter vqn acphase = 180
@@ -69,6 +90,11 @@ op
 let ph1_sum_mv = 1000 * (v(sump) + v(sumn)) / 2
 let ph1_cm_mv = 500 * (v(voutp) + v(voutn))
 echo "sampling phase: summing nodes $&ph1_sum_mv mV, output cm $&ph1_cm_mv mV"
+let top_level = v(ck1e) / v(dvdd)
+if top_level < 0.9
+  echo "noise: the top-plate switches are off at the sampling-phase bias, no figure"
+  quit 1
+end
 ac lin 1 $&charge_hz $&charge_hz
 let csum_p = imag(-i(vqp) / v(sump)) / (2 * pi * charge_hz)
 let csum_n = imag(-i(vqn) / v(sumn)) / (2 * pi * charge_hz)
@@ -78,21 +104,11 @@ let parasitic_ff = (summing_p_ff + summing_n_ff) / 2 - $sampling - $feedback
 
 * sampled kT/C of both summing nodes, referred to the input through the sampling units
 let sampled_uv = 1e6 * sqrt(1.380649e-23 * $kelvin * (csum_p + csum_n)) / (1e-15 * $sampling)
-set sampled = "$&sampled_uv"
 set summing_p = "$&summing_p_ff"
 set summing_n = "$&summing_n_ff"
 set parasitic = "$&parasitic_ff"
-alter vqp acmag = 0
-alter vqn acmag = 0
-alter vsclk dc = 0
 
-* amplify-phase noise at the output, referred to the input by the stage gain. The summing nodes
-* float, as in amplify; below fstart they would integrate leakage noise that the reset of every
-* cycle removes, so the integral starts there. The probe source only names an input for .noise.
-alter vprp acmag = 1
-noise v(voutp, voutn) vprp dec 20 $&noise_start $&noise_stop
-let amplify_uv = 1e6 * onoise_total / $gain
-let sampled_uv = $sampled
+let amplify_uv = $amplify
 let input_noise_uv = sqrt(amplify_uv^2 + sampled_uv^2)
 echo "sampling units $sampling fF a side, stage gain $gain, summing nodes $summing_p and $summing_n fF, of which $parasitic fF parasitic"
 print amplify_uv sampled_uv input_noise_uv

@@ -1,6 +1,7 @@
 stability: amplify-phase loops of the stage, Tian's probes at the amplifier outputs and the CMFB node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
 .param rsrc=50 rtest=100
+.param clock_dc=0 hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
 
 .include nextstage.spice
 .include amplify.spice
@@ -13,17 +14,18 @@ stability: amplify-phase loops of the stage, Tian's probes at the amplifier outp
 .control
 set num_threads=1
 
-* bias: twelve clocked cycles, read 4 ns before the end of the last amplify phase
-tran 0.1n 1200n 0 1n
+* bias: eleven clocked cycles and most of a twelfth amplify phase
+tran 0.1n 1190n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum find sum_mean at=1196n
-meas tran hold_cmfb find v(cmfb_x) at=1196n
-alter vhsum dc = $&hold_sum
-alter vhcmfb dc = $&hold_cmfb
-alter rlsump resistance = 1
-alter rlsumn resistance = 1
-alter rlcmfb resistance = 1
+meas tran hold_sum_tran find sum_mean at=1186n
+meas tran hold_cmfb_tran find v(cmfb_x) at=1186n
 
+* the operating points start afresh: from the transient's last state ngspice found one at ss and
+* ff cold with the clock generator out of its amplify state
+alterparam hold_sum = $&hold_sum_tran
+alterparam hold_cmfb = $&hold_cmfb_tran
+alterparam hold_ohm = 1
+reset
 op
 let bias_sum_mv = 1000 * v(hsum)
 let bias_vcmi_mv = 1000 * v(vcmi)
@@ -31,6 +33,16 @@ let bias_cm_mv = 500 * (v(voutp) + v(voutn))
 let bias_vcm_mv = 1000 * v(vcm)
 let bias_dm_mv = 1000 * (v(voutp) - v(voutn))
 echo "bias: summing nodes $&bias_sum_mv mV against VCMI $&bias_vcmi_mv mV, output cm $&bias_cm_mv mV against VCM $&bias_vcm_mv mV, output dm $&bias_dm_mv mV"
+let ph2_level = v(ck2) / v(dvdd)
+let ph1_level = v(ck1) / v(dvdd)
+if ph2_level < 0.9
+  echo "stability: ph2 is not asserted at the operating point, no figure"
+  quit 1
+end
+if ph1_level > 0.1
+  echo "stability: ph1 is asserted at the operating point, no figure"
+  quit 1
+end
 let sum_off = abs(bias_sum_mv - bias_vcmi_mv)
 let cm_off = abs(bias_cm_mv - bias_vcm_mv)
 if sum_off > 5
