@@ -1,26 +1,31 @@
 stability: amplify-phase loops of the stage, Tian's probes at the amplifier outputs and the CMFB node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
+.param rsrc=50 rtest=100
+.param clock_dc=0 hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
 
 .include nextstage.spice
 .include amplify.spice
 
-.ic v(cmfb_x)=0.65 v(sump)=0.37 v(sumn)=0.37
+* the settled CMFB node sits near VDD - 0.5 V at every corner; a start there settles it within a
+* few cycles
+.ic v(cmfb_x)={vdd-0.5} v(sump)=0.37 v(sumn)=0.37
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* bias: twenty clocked cycles from a rough start, read 3 ns before the end of the last amplify phase
-tran 0.1n 2000n 0 1n
+* bias: eleven clocked cycles and most of a twelfth amplify phase
+tran 0.1n 1190n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum find sum_mean at=1996n
-meas tran hold_cmfb find v(cmfb_x) at=1996n
-alter vhsum dc = $&hold_sum
-alter vhcmfb dc = $&hold_cmfb
-alter rhsump resistance = 1e7
-alter rhsumn resistance = 1e7
-alter rhcmfb resistance = 1e7
+meas tran hold_sum_tran find sum_mean at=1186n
+meas tran hold_cmfb_tran find v(cmfb_x) at=1186n
 
+* the operating points start afresh: from the transient's last state ngspice found one at ss and
+* ff cold with the clock generator out of its amplify state
+alterparam hold_sum = $&hold_sum_tran
+alterparam hold_cmfb = $&hold_cmfb_tran
+alterparam hold_ohm = 1
+reset
 op
 let bias_sum_mv = 1000 * v(hsum)
 let bias_vcmi_mv = 1000 * v(vcmi)
@@ -28,6 +33,16 @@ let bias_cm_mv = 500 * (v(voutp) + v(voutn))
 let bias_vcm_mv = 1000 * v(vcm)
 let bias_dm_mv = 1000 * (v(voutp) - v(voutn))
 echo "bias: summing nodes $&bias_sum_mv mV against VCMI $&bias_vcmi_mv mV, output cm $&bias_cm_mv mV against VCM $&bias_vcm_mv mV, output dm $&bias_dm_mv mV"
+let ph2_level = v(ck2) / v(dvdd)
+let ph1_level = v(ck1) / v(dvdd)
+if ph2_level < 0.9
+  echo "stability: ph2 is not asserted at the operating point, no figure"
+  quit 1
+end
+if ph1_level > 0.1
+  echo "stability: ph1 is asserted at the operating point, no figure"
+  quit 1
+end
 let sum_off = abs(bias_sum_mv - bias_vcmi_mv)
 let cm_off = abs(bias_cm_mv - bias_vcm_mv)
 if sum_off > 5
@@ -39,11 +54,12 @@ if cm_off > 10
   quit 1
 end
 
-* differential loop: voltage then current injection, opposite on the two sides
+* differential loop: voltage then current injection, opposite on the two sides; the loop gain
+* and the static gain error are read at 1 kHz, where the holds are open
 alter vprp acmag = 1
 alter vprn acmag = 1
 alter vprn acphase = 180
-ac dec 40 1e4 1e10
+ac dec 40 1e3 1e10
 let vx = (v(outp_x) - v(outn_x)) / 2
 let ix = (i(vprp) - i(vprn)) / 2
 alter vprp acmag = 0
@@ -51,7 +67,7 @@ alter vprn acmag = 0
 alter iprp acmag = 1
 alter iprn acmag = 1
 alter iprn acphase = 180
-ac dec 40 1e4 1e10
+ac dec 40 1e3 1e10
 let vx = (v(outp_x) - v(outn_x)) / 2
 let ix = (i(vprp) - i(vprn)) / 2
 let tv = -ac1.vx / (ac1.vx + 1)
@@ -64,17 +80,18 @@ meas ac phase_at_crossover find loop_phase at=crossover_hz
 let phase_margin_deg = 180 + phase_at_crossover
 let crossover_mhz = crossover_hz / 1e6
 let loop_gain_db = db(loop_mag[0])
-print phase_margin_deg crossover_mhz loop_gain_db
+let gain_error_pct = 100 / (1 + loop_mag[0])
+print phase_margin_deg crossover_mhz loop_gain_db gain_error_pct
 
 * common-mode loop through the CMFB: voltage then current injection at its gate node
 alter iprp acmag = 0
 alter iprn acmag = 0
 alter vprc acmag = 1
-ac dec 40 1e4 1e10
+ac dec 40 1e3 1e10
 let vx = v(cmfb_x)
 alter vprc acmag = 0
 alter iprc acmag = 1
-ac dec 40 1e4 1e10
+ac dec 40 1e3 1e10
 let ix = i(vprc)
 let tv = -ac3.vx / (ac3.vx + 1)
 let ti = -(1 + ix) / ix
