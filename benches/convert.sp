@@ -2,6 +2,7 @@ convert: whole stage, 32 DC conversions into the next stage's sampling network
 .param period=100n
 .param vcm=0.6 vref=0.25 vcmi_next=0.35
 .param rsrc=50 rref=10
+.param warm=400n
 
 .include ../spice/stage.spice
 .include ../spice/subadc.spice
@@ -44,7 +45,7 @@ vsinp vinp_src 0 pwl(0 0.600200
 + 2960n 0.744275 2962n 0.775525
 + 3060n 0.775525 3062n 0.806775
 + 3160n 0.806775 3162n 0.849500
-+ 3260n 0.849500 3262n 0.600200)
++ 3260n 0.849500 3262n 0.600200) td={warm}
 vsinn vinn_src 0 pwl(0 0.599800
 + 60n 0.599800 62n 0.599800
 + 160n 0.599800 162n 0.806775
@@ -78,25 +79,18 @@ vsinn vinn_src 0 pwl(0 0.599800
 + 2960n 0.455725 2962n 0.424475
 + 3060n 0.424475 3062n 0.393225
 + 3160n 0.393225 3162n 0.350500
-+ 3260n 0.350500 3262n 0.599800)
-* start in ph1 with the CMFB node where ten cycles of a first run settle it, because its
-* settled value moves with the corner and the mismatch
-.param cmfb_start=0.67
-.ic v(xdut.cmfb)={cmfb_start}
++ 3260n 0.350500 3262n 0.599800) td={warm}
+
+* start in ph1 with the CMFB node near its settled value, about VDD - 0.5 V at every corner; the
+* input waits at mid-scale for {warm}, four conversions more than the two warm-up conversions of
+* the list, while the CMFB settles the rest
+.ic v(xdut.cmfb)={vdd-0.5}
 
 .options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
-
-* settling run: with reltol 1e-2 or steps of up to 2 ns it stopped on VDD at a clock edge
-option reltol=1e-3
-tran 0.1n 1000n 0 1n
-meas tran cmfb_settled find v(xdut.cmfb) at=925n
-alterparam cmfb_start = $&cmfb_settled
-reset
-option reltol=1e-3
-tran 0.1n 3405n 0 1n
+tran 0.1n 3805n 0 1n
 set filetype=binary
 write convert.raw
 rusage traniter tranpoints trantime

@@ -18,11 +18,13 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 .control
 set num_threads=1
 
-* bias: eleven clocked cycles and most of a twelfth amplify phase
-tran 0.1n 1190n 0 1n
+* bias: seven clocked cycles and most of an eighth amplify phase, at the conversion decks'
+* tolerance, since it only sets the held values that the operating point then refines
+option reltol=1e-3
+tran 0.1n 790n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum_tran find sum_mean at=1186n
-meas tran hold_cmfb_tran find v(cmfb_x) at=1186n
+meas tran hold_sum_tran find sum_mean at=786n
+meas tran hold_cmfb_tran find v(cmfb_x) at=786n
 
 * the operating points start afresh: from the transient's last state ngspice found one at ss and
 * ff cold with the clock generator out of its amplify state
@@ -30,6 +32,7 @@ alterparam hold_sum = $&hold_sum_tran
 alterparam hold_cmfb = $&hold_cmfb_tran
 alterparam hold_ohm = 1
 reset
+option reltol=1e-4
 op
 let bias_sum_mv = 1000 * v(hsum)
 let bias_vcmi_mv = 1000 * v(vcmi)

@@ -2,6 +2,7 @@ testmode: whole stage driven by the test sequence, unit errors against the array
 .param period=100n
 .param vcm=0.6 vref=0.25 vcmi_next=0.35
 .param rsrc=50 rref=10 rtest=100
+.param warm=400n
 
 .include ../spice/stage.spice
 .include ../spice/subadc.spice
@@ -16,19 +17,19 @@ vsinn vinn_src 0 {vcm}
 * the common mode, then unit k up with unit 8 down, k = 1 to 7
 vstest test_src 0 {dvdd}
 rtest test_src test {rtest}
-vstup1 tup1_src 0 pwl(0 0 302n 0 302.2n {dvdd} 402n {dvdd} 402.2n 0)
+vstup1 tup1_src 0 pwl(0 0 302n 0 302.2n {dvdd} 402n {dvdd} 402.2n 0) td={warm}
 rtup1 tup1_src tup1 {rtest}
-vstup2 tup2_src 0 pwl(0 0 402n 0 402.2n {dvdd} 502n {dvdd} 502.2n 0)
+vstup2 tup2_src 0 pwl(0 0 402n 0 402.2n {dvdd} 502n {dvdd} 502.2n 0) td={warm}
 rtup2 tup2_src tup2 {rtest}
-vstup3 tup3_src 0 pwl(0 0 502n 0 502.2n {dvdd} 602n {dvdd} 602.2n 0)
+vstup3 tup3_src 0 pwl(0 0 502n 0 502.2n {dvdd} 602n {dvdd} 602.2n 0) td={warm}
 rtup3 tup3_src tup3 {rtest}
-vstup4 tup4_src 0 pwl(0 0 602n 0 602.2n {dvdd} 702n {dvdd} 702.2n 0)
+vstup4 tup4_src 0 pwl(0 0 602n 0 602.2n {dvdd} 702n {dvdd} 702.2n 0) td={warm}
 rtup4 tup4_src tup4 {rtest}
-vstup5 tup5_src 0 pwl(0 0 702n 0 702.2n {dvdd} 802n {dvdd} 802.2n 0)
+vstup5 tup5_src 0 pwl(0 0 702n 0 702.2n {dvdd} 802n {dvdd} 802.2n 0) td={warm}
 rtup5 tup5_src tup5 {rtest}
-vstup6 tup6_src 0 pwl(0 0 802n 0 802.2n {dvdd} 902n {dvdd} 902.2n 0)
+vstup6 tup6_src 0 pwl(0 0 802n 0 802.2n {dvdd} 902n {dvdd} 902.2n 0) td={warm}
 rtup6 tup6_src tup6 {rtest}
-vstup7 tup7_src 0 pwl(0 0 902n 0 902.2n {dvdd} 1002n {dvdd} 1002.2n 0)
+vstup7 tup7_src 0 pwl(0 0 902n 0 902.2n {dvdd} 1002n {dvdd} 1002.2n 0) td={warm}
 rtup7 tup7_src tup7 {rtest}
 vstup8 tup8_src 0 0
 rtup8 tup8_src tup8 {rtest}
@@ -46,13 +47,13 @@ vstdn6 tdn6_src 0 0
 rtdn6 tdn6_src tdn6 {rtest}
 vstdn7 tdn7_src 0 0
 rtdn7 tdn7_src tdn7 {rtest}
-vstdn8 tdn8_src 0 pwl(0 0 302n 0 302.2n {dvdd})
+vstdn8 tdn8_src 0 pwl(0 0 302n 0 302.2n {dvdd}) td={warm}
 rtdn8 tdn8_src tdn8 {rtest}
 
-* start in ph1 with the CMFB node where ten cycles of a first run settle it, because its
-* settled value moves with the corner and the mismatch
-.param cmfb_start=0.67
-.ic v(xdut.cmfb)={cmfb_start}
+* start in ph1 with the CMFB node near its settled value, about VDD - 0.5 V at every corner; the
+* sequence waits {warm}, four conversions more than its two warm-up conversions, while the CMFB
+* settles the rest
+.ic v(xdut.cmfb)={vdd-0.5}
 
 * reltol 1e-3 read one sample's unit errors within about 1 uV of a run at 1e-4 (agreement
 * 0.00044 against 0.00031 LSB), far inside the row's 0.39 mV at the output
@@ -61,14 +62,7 @@ rtdn8 tdn8_src tdn8 {rtest}
 .control
 set num_threads=1
 set numdgt=12
-* settling run: with reltol 1e-2 or steps of up to 2 ns it stopped on VDD at a clock edge
-option reltol=1e-3
-tran 0.1n 1000n 0 1n
-meas tran cmfb_settled find v(xdut.cmfb) at=925n
-alterparam cmfb_start = $&cmfb_settled
-reset
-option reltol=1e-3
-tran 0.1n 1005n 0 1n
+tran 0.1n 1405n 0 1n
 set filetype=binary
 write testmode.raw
 

@@ -158,6 +158,37 @@ below was repaired at its cause, and the last column names the run that now cove
      - Severity
      - Fix
      - Test or run
+   * - 10
+     - noise.sp added kT/C from a typed 9 x 125 fF + 260 fF over 8 x 125 fF. At ff_1p32V_85C the
+       units are about 113 fF and the 224/0.25 um input pair put about 0.8 pF on each summing
+       node, so the real figure was about 220 uV against the 200 uV row.
+     - breaks noise at the fast hot corner
+     - The units are read from the array's instances in the same run, and the summing node's
+       total from an ac charge at the sampling-phase bias in the same run. The input pair is
+       96/0.15 um, about 0.24 pF a summing node.
+     - noise at tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_85C, all at 85 C (row noise, and the
+       project row noise_margin at 180 uV).
+   * - 11
+     - The residue was 0.55 % short at every code at ff_1p32V_85C, a loop gain of about 45 dB,
+       and stability read the loop gain through 10 Mohm holds that loaded it by about 3 dB.
+     - residue_error without margin once the array is extracted; 64 x the gain error is DNL at
+       every code transition
+     - A booster on each NMOS cascode of the folded cascode, with wider sinks. The holds are
+       1 ohm and 1 TH in series, so they hold the bias and do not load the loops, and the
+       loop gains are read at 1 kHz.
+     - stability prints ``loop_gain_db``, ``cm_loop_gain_db`` and ``gain_error_pct`` at every
+       corner; convert prints ``gain_error_pct``, a fit of the held residue over the 32 inputs.
+   * - 14
+     - amplify.spice drove the switches from ideal pulses and DC levels in place of the clock
+       generator and the unit logic, and startup.sp loaded the bias with stand-in devices
+       (VBCMP saw 0.4 pF instead of about 6 pF).
+     - phase margin, noise and start-up figures of another circuit
+     - The amplify-phase assembly is clocked through the clock generator from a CLK source
+       with a real edge and source resistance, with the unit logic in the test mode's offset
+       reading and the input bootstraps; CLK's dc level is low, so .op, .ac and .noise see ph2.
+       Start-up runs the whole stage held in the sampling phase as the bias block's load.
+     - stability, noise (they refuse a figure unless ph2 is asserted) and startup, which
+       echoes the loads that it ran with.
    * - 15
      - The next stage's 0.13 um transmission gates are near threshold at mid-rail at
        ss_1p08V_m40C, so its bottom plate lags the output by about 1 mV for 15 ns; at
