@@ -1,18 +1,29 @@
 sub-adc threshold search by successive approximation
 
-.param tper=20n tfirst=10n tedge=150p rsource=50 rref=10
-.param vcm=0.6 vrefp=0.85 vrefn=0.35 ibias=10u cload=5f
+.param tper=10n tfirst=10n tstep=2.5n tedge=150p rsource=50 rref=10
+.param vcm=0.6 vrefp=0.85 vrefn=0.35 cload=5f
 .param d1=-0.40625 d2=-0.34375 d3=-0.28125 d4=-0.21875 d5=-0.15625 d6=-0.09375 d7=-0.03125
 .param d8=0.03125 d9=0.09375 d10=0.15625 d11=0.21875 d12=0.28125 d13=0.34375 d14=0.40625
 
-* supplies and bias
+* supplies
 vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 vss vss 0 0
 * rppd bodies sit on the global substrate node
 .global sub!
 vsub sub! 0 0
-ibias vdd vbcmp {ibias}
-xdiode vbcmp vbcmp vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+
+* bias block, its amplifier outputs loaded by the gates that they drive in the stage
+xbias vbp vbpc vbn vbnc vcmi vbcmp vdd vss bias
+xloadtail vdd vbp vdd vdd sg13_lv_pmos w=96u l=0.4u ng=24
+xloadtopp vdd vbp vdd vdd sg13_lv_pmos w=18u l=1u ng=4
+xloadtopn vdd vbp vdd vdd sg13_lv_pmos w=18u l=1u ng=4
+xloadcasp vdd vbpc vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4
+xloadcasn vdd vbpc vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4
+xloadfoldp vss vbn vss vss sg13_lv_nmos w=28u l=2u ng=7
+xloadfoldn vss vbn vss vss sg13_lv_nmos w=28u l=2u ng=7
+xloadcasfp vss vbnc vss vss sg13_lv_nmos w=24u l=1u ng=4
+xloadcasfn vss vbnc vss vss sg13_lv_nmos w=24u l=1u ng=4
 
 * ladder references
 vrefp refp 0 {vrefp}
@@ -20,27 +31,34 @@ vrefn refn 0 {vrefn}
 rrefp refp vrt {rref}
 rrefn refn vrb {rref}
 
-* latch clock, rising at tfirst + (j - 1) tper for comparator j
-vlat lat_source 0 pulse(0 {dvdd} {tfirst} {tedge} {tedge} {tper/2-tedge} {tper})
-rlat lat_source lat {rsource}
+* latch clock from a bench pulse through the clock generator's own latch-clock driver, rising
+* at tfirst + tper/2 + (j - 1) tper for comparator j
+vlatch latch_source 0 pulse(0 {dvdd} {tfirst+tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+rlatch latch_source latch_request {rsource}
+xdrvp lat_b latch_request dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1
+xdrvn lat_b latch_request vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp lat lat_b dvdd dvdd sg13_lv_pmos w=16u l=0.13u ng=4
+xlatn lat lat_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* the clock generator's wire estimate on its latch clock
+cwlat lat vss 50f
 
-* input steps in the middle of each reset phase
+* input steps early in each sampling phase
 vinp inp_source 0 pwl(
-+ 0 {vcm+d1/2} {tfirst+0.75*tper} {vcm+d1/2} {tfirst+0.75*tper+tedge} {vcm+d2/2} {tfirst+1.75*tper} {vcm+d2/2}
-+ {tfirst+1.75*tper+tedge} {vcm+d3/2} {tfirst+2.75*tper} {vcm+d3/2} {tfirst+2.75*tper+tedge} {vcm+d4/2} {tfirst+3.75*tper} {vcm+d4/2}
-+ {tfirst+3.75*tper+tedge} {vcm+d5/2} {tfirst+4.75*tper} {vcm+d5/2} {tfirst+4.75*tper+tedge} {vcm+d6/2} {tfirst+5.75*tper} {vcm+d6/2}
-+ {tfirst+5.75*tper+tedge} {vcm+d7/2} {tfirst+6.75*tper} {vcm+d7/2} {tfirst+6.75*tper+tedge} {vcm+d8/2} {tfirst+7.75*tper} {vcm+d8/2}
-+ {tfirst+7.75*tper+tedge} {vcm+d9/2} {tfirst+8.75*tper} {vcm+d9/2} {tfirst+8.75*tper+tedge} {vcm+d10/2} {tfirst+9.75*tper} {vcm+d10/2}
-+ {tfirst+9.75*tper+tedge} {vcm+d11/2} {tfirst+10.75*tper} {vcm+d11/2} {tfirst+10.75*tper+tedge} {vcm+d12/2} {tfirst+11.75*tper} {vcm+d12/2}
-+ {tfirst+11.75*tper+tedge} {vcm+d13/2} {tfirst+12.75*tper} {vcm+d13/2} {tfirst+12.75*tper+tedge} {vcm+d14/2} )
++ 0 {vcm+d1/2} {tfirst+1*tper+tstep} {vcm+d1/2} {tfirst+1*tper+tstep+tedge} {vcm+d2/2}
++ {tfirst+2*tper+tstep} {vcm+d2/2} {tfirst+2*tper+tstep+tedge} {vcm+d3/2} {tfirst+3*tper+tstep} {vcm+d3/2} {tfirst+3*tper+tstep+tedge} {vcm+d4/2}
++ {tfirst+4*tper+tstep} {vcm+d4/2} {tfirst+4*tper+tstep+tedge} {vcm+d5/2} {tfirst+5*tper+tstep} {vcm+d5/2} {tfirst+5*tper+tstep+tedge} {vcm+d6/2}
++ {tfirst+6*tper+tstep} {vcm+d6/2} {tfirst+6*tper+tstep+tedge} {vcm+d7/2} {tfirst+7*tper+tstep} {vcm+d7/2} {tfirst+7*tper+tstep+tedge} {vcm+d8/2}
++ {tfirst+8*tper+tstep} {vcm+d8/2} {tfirst+8*tper+tstep+tedge} {vcm+d9/2} {tfirst+9*tper+tstep} {vcm+d9/2} {tfirst+9*tper+tstep+tedge} {vcm+d10/2}
++ {tfirst+10*tper+tstep} {vcm+d10/2} {tfirst+10*tper+tstep+tedge} {vcm+d11/2} {tfirst+11*tper+tstep} {vcm+d11/2} {tfirst+11*tper+tstep+tedge} {vcm+d12/2}
++ {tfirst+12*tper+tstep} {vcm+d12/2} {tfirst+12*tper+tstep+tedge} {vcm+d13/2} {tfirst+13*tper+tstep} {vcm+d13/2} {tfirst+13*tper+tstep+tedge} {vcm+d14/2} )
 vinn inn_source 0 pwl(
-+ 0 {vcm-d1/2} {tfirst+0.75*tper} {vcm-d1/2} {tfirst+0.75*tper+tedge} {vcm-d2/2} {tfirst+1.75*tper} {vcm-d2/2}
-+ {tfirst+1.75*tper+tedge} {vcm-d3/2} {tfirst+2.75*tper} {vcm-d3/2} {tfirst+2.75*tper+tedge} {vcm-d4/2} {tfirst+3.75*tper} {vcm-d4/2}
-+ {tfirst+3.75*tper+tedge} {vcm-d5/2} {tfirst+4.75*tper} {vcm-d5/2} {tfirst+4.75*tper+tedge} {vcm-d6/2} {tfirst+5.75*tper} {vcm-d6/2}
-+ {tfirst+5.75*tper+tedge} {vcm-d7/2} {tfirst+6.75*tper} {vcm-d7/2} {tfirst+6.75*tper+tedge} {vcm-d8/2} {tfirst+7.75*tper} {vcm-d8/2}
-+ {tfirst+7.75*tper+tedge} {vcm-d9/2} {tfirst+8.75*tper} {vcm-d9/2} {tfirst+8.75*tper+tedge} {vcm-d10/2} {tfirst+9.75*tper} {vcm-d10/2}
-+ {tfirst+9.75*tper+tedge} {vcm-d11/2} {tfirst+10.75*tper} {vcm-d11/2} {tfirst+10.75*tper+tedge} {vcm-d12/2} {tfirst+11.75*tper} {vcm-d12/2}
-+ {tfirst+11.75*tper+tedge} {vcm-d13/2} {tfirst+12.75*tper} {vcm-d13/2} {tfirst+12.75*tper+tedge} {vcm-d14/2} )
++ 0 {vcm-d1/2} {tfirst+1*tper+tstep} {vcm-d1/2} {tfirst+1*tper+tstep+tedge} {vcm-d2/2}
++ {tfirst+2*tper+tstep} {vcm-d2/2} {tfirst+2*tper+tstep+tedge} {vcm-d3/2} {tfirst+3*tper+tstep} {vcm-d3/2} {tfirst+3*tper+tstep+tedge} {vcm-d4/2}
++ {tfirst+4*tper+tstep} {vcm-d4/2} {tfirst+4*tper+tstep+tedge} {vcm-d5/2} {tfirst+5*tper+tstep} {vcm-d5/2} {tfirst+5*tper+tstep+tedge} {vcm-d6/2}
++ {tfirst+6*tper+tstep} {vcm-d6/2} {tfirst+6*tper+tstep+tedge} {vcm-d7/2} {tfirst+7*tper+tstep} {vcm-d7/2} {tfirst+7*tper+tstep+tedge} {vcm-d8/2}
++ {tfirst+8*tper+tstep} {vcm-d8/2} {tfirst+8*tper+tstep+tedge} {vcm-d9/2} {tfirst+9*tper+tstep} {vcm-d9/2} {tfirst+9*tper+tstep+tedge} {vcm-d10/2}
++ {tfirst+10*tper+tstep} {vcm-d10/2} {tfirst+10*tper+tstep+tedge} {vcm-d11/2} {tfirst+11*tper+tstep} {vcm-d11/2} {tfirst+11*tper+tstep+tedge} {vcm-d12/2}
++ {tfirst+12*tper+tstep} {vcm-d12/2} {tfirst+12*tper+tstep+tedge} {vcm-d13/2} {tfirst+13*tper+tstep} {vcm-d13/2} {tfirst+13*tper+tstep+tedge} {vcm-d14/2} )
 rinp inp_source vinp {rsource}
 rinn inn_source vinn {rsource}
 
@@ -78,8 +96,8 @@ cqb14 qb14 0 {cload}
 
 .include ../spice/subadc.spice
 
-.options method=gear reltol=1e-3
-.save v(lat) v(vdd) i(vrefp) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
+.options method=gear reltol=1e-3 klu
+.save v(lat) v(vdd) v(vbcmp) i(vrefp) i(vdd) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
 
 .control
 set num_threads=1
@@ -87,7 +105,7 @@ set num_threads=1
 * search window and clock, as in the .param lines
 let span = 64m
 let halvings = 6
-let tper = 20n
+let tper = 10n
 let tfirst = 10n
 
 * search state, made before the first run so that it stays in the constant plot
@@ -97,7 +115,7 @@ let decision = vector(14)*0
 * pass, step and undecided count, indexed so that later plots update them in place
 let search = vector(3)*0
 let search[1] = span/4
-let tstop = tfirst + 14*tper
+let tstop = tfirst + 14*tper + tper/2
 
 while search[0] < halvings
   let k = 0
@@ -108,14 +126,20 @@ while search[0] < halvings
     let k = k + 1
   end
   reset
-  tran 100p $&tstop 0 1n
+  tran 50p $&tstop 0 1n
   let half = 0.5*v(vdd)[0]
+
+  if search[0] = 0
+    meas tran bias_current avg i(vdd) from=0 to=$&tfirst > /dev/null
+    let vbcmp_start = v(vbcmp)[0]
+  end
 
   let k = 0
   while k < 14
     let j = k + 1
     let n = 14*search[0] + j
-    let tsample = tfirst + k*tper + tper/2 - 1n
+    let tlatch = tfirst + tper/2 + k*tper
+    let tsample = tlatch + tper/2 - 0.5n
     meas tran up$&n find v(q$&j) at=$&tsample > /dev/null
     meas tran down$&n find v(qb$&j) at=$&tsample > /dev/null
     let high = up$&n gt half
@@ -128,10 +152,9 @@ while search[0] < halvings
     end
     if search[0] = halvings - 1
       if high ne low
-        let tlatch = tfirst + k*tper - 1n
-        let tstart = tfirst + k*tper
+        let tfrom = tlatch - 1n
         let sum$&j = v(q$&j) + v(qb$&j)
-        meas tran lag$&j trig v(lat) val=$&half rise=1 td=$&tlatch targ sum$&j val=$&half rise=1 td=$&tstart > /dev/null
+        meas tran lag$&j trig v(lat) val=$&half rise=1 td=$&tfrom targ sum$&j val=$&half rise=1 td=$&tfrom > /dev/null
         let decision[k] = lag$&j
       end
     end
