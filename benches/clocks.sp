@@ -82,12 +82,83 @@ cu2b ph2b 0 75f
 cgp gp 0 75f
 cgn gn 0 75f
 
-* ota switches, 14 comparator latch inputs and the next stage, as gate capacitance
+* latch clock: the gates that it drives in the 14 comparators
+xlatn1 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp1 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq1 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr1 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats1 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn2 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp2 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq2 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr2 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats2 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn3 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp3 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq3 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr3 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats3 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn4 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp4 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq4 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr4 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats4 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn5 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp5 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq5 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr5 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats5 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn6 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp6 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq6 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr6 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats6 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn7 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp7 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq7 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr7 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats7 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn8 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp8 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq8 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr8 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats8 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn9 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp9 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq9 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr9 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats9 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn10 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp10 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq10 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr10 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats10 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn11 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp11 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq11 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr11 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats11 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn12 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp12 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq12 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr12 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats12 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn13 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp13 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq13 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr13 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats13 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatn14 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xlatp14 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatq14 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlatr14 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlats14 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* ota switches and the next stage, as gate capacitance
 cota1 ph1 0 100f
 cota1b ph1b 0 180f
 cota2 ph2 0 40f
 cota2b ph2b 0 60f
-clat lat 0 450f
 cout1 ph1_out 0 50f
 cout2 ph2_out 0 50f
 cout3 ph2e_out 0 50f
