@@ -10,7 +10,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=DL}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=CSA}
-T {input pairs at L 0.5u, area set by the offset budget} -60 50 0 0 0.2 0.2 {}
+T {16u x 0.5u for the offset budget} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=REFP}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=VSS}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l17 lab=VBCMP}
 C {lab_pin.sym} 820 0 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 820 -30 0 0 {name=l19 lab=CSA}
 C {lab_pin.sym} 820 30 0 0 {name=l20 lab=VSS}
-T {tails mirror the bias diode} 740 50 0 0 0.2 0.2 {}
+T {twice the bias diode, always on} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l21 lab=VBCMP}
 C {lab_pin.sym} 1020 0 0 0 {name=l22 lab=VSS}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1 w=0.5e-6 l=30.8e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1200 30 0 0 {name=l26 lab=DL}
-T {load and output capacitance set the lag that matches the array's} 1140 50 0 0 0.2 0.2 {}
+T {16 kohm, so the output node lags VIN as much as the array's sample does} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2 w=0.5e-6 l=30.8e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 1400 30 0 0 {name=l28 lab=DR}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 180 200 0 0 {name=l35 lab=DL}
 C {lab_pin.sym} 220 200 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 220 170 0 0 {name=l37 lab=XA}
 C {lab_pin.sym} 220 230 0 0 {name=l38 lab=XS}
-T {preamplifier gain divides the offset of this pair} 140 250 0 0 0.2 0.2 {}
+T {4u x 0.5u, its offset divided by the preamplifier gain} 140 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l39 lab=DR}
 C {lab_pin.sym} 420 200 0 0 {name=l40 lab=VSS}
@@ -71,6 +71,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l43 lab=SN}
 C {lab_pin.sym} 620 200 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 620 170 0 0 {name=l45 lab=SP}
 C {lab_pin.sym} 620 230 0 0 {name=l46 lab=XA}
+T {0.26u cross pairs for matching} 540 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M11 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l47 lab=SP}
 C {lab_pin.sym} 820 200 0 0 {name=l48 lab=VSS}
