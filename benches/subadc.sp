@@ -42,7 +42,7 @@ xlatn lat lat_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 * the clock generator's wire estimate on its latch clock
 cwlat lat vss 50f
 
-* input steps as the latch clock falls
+* input steps early in each reset phase
 vinp inp_source 0 pwl(
 + 0 {vcm+d1/2} {tfirst+1*tper+tstep} {vcm+d1/2} {tfirst+1*tper+tstep+tedge} {vcm+d2/2}
 + {tfirst+2*tper+tstep} {vcm+d2/2} {tfirst+2*tper+tstep+tedge} {vcm+d3/2} {tfirst+3*tper+tstep} {vcm+d3/2} {tfirst+3*tper+tstep+tedge} {vcm+d4/2}
@@ -97,7 +97,7 @@ cqb14 qb14 0 {cload}
 .include ../spice/subadc.spice
 
 .options method=gear reltol=1e-3 klu
-.save v(lat) v(vdd) v(vbcmp) i(vrefp) i(vdd) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
+.save v(lat) v(vdd) i(vrefp) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
 
 .control
 set num_threads=1
@@ -128,11 +128,6 @@ while search[0] < halvings
   reset
   tran 50p $&tstop 0 2n
   let half = 0.5*v(vdd)[0]
-
-  if search[0] = 0
-    meas tran bias_current avg i(vdd) from=0 to=$&tfirst > /dev/null
-    let vbcmp_start = v(vbcmp)[0]
-  end
 
   let k = 0
   while k < 14
