@@ -1,6 +1,6 @@
 sub-adc threshold search by successive approximation
 
-.param tper=10n tfirst=3n tstep=2.5n tedge=150p rsource=50 rref=10
+.param tper=10n tfirst=10n tstep=2.5n tedge=150p rsource=50 rref=10
 .param vcm=0.6 vrefp=0.85 vrefn=0.35 cload=5f
 .param d1=-0.40625 d2=-0.34375 d3=-0.28125 d4=-0.21875 d5=-0.15625 d6=-0.09375 d7=-0.03125
 .param d8=0.03125 d9=0.09375 d10=0.15625 d11=0.21875 d12=0.28125 d13=0.34375 d14=0.40625
@@ -106,7 +106,7 @@ set num_threads=1
 let span = 64m
 let halvings = 6
 let tper = 10n
-let tfirst = 3n
+let tfirst = 10n
 
 * search state, made before the first run so that it stays in the constant plot
 let nominal = (2*vector(14) - 13)/32
@@ -126,7 +126,7 @@ while search[0] < halvings
     let k = k + 1
   end
   reset
-  tran 50p $&tstop 0 2n
+  tran 50p $&tstop 0 1n
   let half = 0.5*v(vdd)[0]
 
   let k = 0
