@@ -49,7 +49,10 @@ xnextn voutn ntn nbn ph2 ph2e vcmi_next dvdd 0 nextstage
 .options rshunt=1e12
 .options method=gear reltol=1e-4
 
-.tran 10n {100n + ramp_us*1u + 10u}
+* largest step 10 ns on the fast ramp and 100 ns on the slow one; without it ngspice takes the
+* 10 ns output step as the largest step and spends 11,000 points on the slow ramp
+.param tmax={ramp_us > 10 ? 100n : 10n}
+.tran 10n {100n + ramp_us*1u + 10u} 0 {tmax}
 .csparam ramp_end={tstart+tramp} tolerance={tolerance_mv*1e-3}
 
 .control
