@@ -178,6 +178,29 @@ below was repaired at its cause, and the last column names the run that now cove
        loop gains are read at 1 kHz.
      - stability prints ``loop_gain_db``, ``cm_loop_gain_db`` and ``gain_error_pct`` at every
        corner; convert prints ``gain_error_pct``, a fit of the held residue over the 32 inputs.
+   * - 12
+     - The comparators evaluated 0.5 to 0.9 ns after the array sampled, 14.3 mV of the 31.25 mV
+       redundancy at ss_1p08V_m40C. Delaying the array's edge behind the latch edge had broken
+       conversion with an error growing with the code. Rebuilt at tt, that attempt gave -14.0,
+       -7.1 and 0 mV at D = +7, +4 and 0: after the latch edge the double-tail input devices
+       fell into deep triode and drew their channel charge from VIN (228 fC more from VINP than
+       from VINN at +0.45 V) while the array still tracked.
+     - breaks conversion near Nyquist
+     - Each comparator is a static preamplifier (the same signal and reference pairs on 16 kohm
+       rppd loads, gain about 3) and a StrongARM latch on LAT. Its input devices no longer
+       draw that charge (1.8 fC), and the preamplifier's lag of 0.37 to 0.50 ns matches the
+       array's own, so the array's edges are unchanged. 21 transistors a comparator instead
+       of 39; the stage's power at tt rose from 1.26 to 1.95 mW. This change of architecture
+       went to one reviewer first (below).
+     - aperture at ss_1p08V_m40C and ff_1p32V_85C (row aperture_margin).
+   * - 13
+     - subadc.sp made VBCMP from an ideal 10 uA source and a diode, where the bias block gives
+       6.9 to 18.2 uA, so the tails ran 27 to 73 uA instead of 40.
+     - subadc_threshold and subadc_budget described another circuit
+     - The bias block drives the sub-ADC in the bench, and the latch clock comes through a copy
+       of the clock generator's own latch-clock driver.
+     - subadc, 10 mismatch samples at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C (rows
+       subadc_threshold and subadc_budget).
    * - 14
      - amplify.spice drove the switches from ideal pulses and DC levels in place of the clock
        generator and the unit logic, and startup.sp loaded the bias with stand-in devices
@@ -222,9 +245,68 @@ below was repaired at its cause, and the last column names the run that now cove
      - random: 24 seeded random inputs, half within 0.3 mV of a threshold, common mode 0.57 to
        0.63 V, two mid-scale cycles first, at tt in CI (rows random_function and
        random_residue_error) and at every corner by ``make random-corners``.
+   * - 18
+     - CI took 12,100 CPU-seconds, over 100 minutes on a 2-core machine before the extracted
+       array and the random-input run.
+     - submissions may stop landing
+     - Conversion decks start the CMFB node near its settled value and settle it in four more
+       warm-up conversions of one run instead of a ten-cycle settling run, use KLU, and test
+       mode runs at reltol 1e-3 (the unit errors of one sample moved by about 1 uV against
+       1e-4). The comparator has 21 transistors instead of 39. Start-up takes 100 ns steps on
+       its slow ramp, and stability and noise set their holds from eight cycles at reltol 1e-3.
+       No row lost a corner, sample or input.
+     - CPU seconds of each bench in the last sign-off run, in doc/runs.rst.
+   * - 19
+     - residue_error, dnl and testmode are specified with the extracted array, and the README
+       marked them met on the schematic.
+     - misleading results table
+     - The array is drawn and extracted, and every bench of the stage simulates it; the README
+       says which figures come from the extracted array and which cells are still schematics.
+     - README results, from the sign-off run recorded in doc/runs.rst.
    * - 20
      - tests/test_faults.py checked that each planted patch applies, which is part of the fault
        check that signoff makes.
      - a test of the sign-off tool in the project
      - Removed; the project's tests cover only its own measurement code.
      - signoff's fault check in CI.
+
+Review of the comparator change
+-------------------------------
+
+The new comparator went to one reviewer who had only the specification and the changed design
+(the description of the change, the comparator, the sub-ADC, the ladder, the stage parent, the
+clock generator and the bias block). The reviewer worked cases by hand and with short ngspice
+runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - At ss_1p08V_m40C with the input common mode at 0.57 V, the reference pair of comparator
+       14 takes INN = 0.358 V against REFN = 0.397 V, its common source sits at 50 mV against
+       a tail Vdsat of 142 mV, and its tail carries 8.75 uA against 16.1 uA in the other. The
+       threshold moves by 16.9 mV (comparators 1 and 14, 9.9 mV for 2 and 13), by 9.9 mV the
+       other way at 0.63 V, and not at 0.60 V. In 32 mismatch samples of comparator 14 at that
+       corner the mean error was 16.0 mV and the worst 23.4 mV; 14 passed the 18 mV budget.
+     - breaks the sub-ADC budget at the slow cold corner for inputs off 0.6 V common mode;
+       estimated to fail the 25 mV row in a larger mismatch run
+     - Not made yet. A resize (64/0.5 um pairs, 16/1 um tails) left 11.7 mV, so every pair
+       needs a fixed gate common mode, for example a switched-capacitor level shift. Listed in
+       signoff/pending.
+     - none yet; the subadc bench runs at 0.6 V common mode only. The random-input run covers
+       0.57 to 0.63 V at tt in CI and at every corner by ``make random-corners``.
+
+The reviewer found no fault in the stage's power (0.82 mW for the sub-ADC and bias at tt),
+the latch's input common mode and decision at the corners (0.39 to 1.02 ns), the comparator's
+own aperture (325 to 375 ps ahead of the LAT midpoint), the kickback into the input (3.2 mV at
+0.2 ns at tt), the power-up from a 1 us supply ramp at ss cold, and the input at the ends of
+its range. It noted that the input devices are in deep triode at the ends of the range, not in
+saturation as the description said, with no effect on the decision. It did not check the
+stage-level aperture with the array, metastability, noise, the bias block's own mismatch or the
+ladder's kickback.
