@@ -299,8 +299,9 @@ runs of its own.
      - Not made yet. A resize (64/0.5 um pairs, 16/1 um tails) left 11.7 mV, so every pair
        needs a fixed gate common mode, for example a switched-capacitor level shift. Listed in
        signoff/pending.
-     - none yet; the subadc bench runs at 0.6 V common mode only. The random-input run covers
-       0.57 to 0.63 V at tt in CI and at every corner by ``make random-corners``.
+     - none yet; the subadc bench runs at 0.6 V common mode only. The random-input run converts
+       inputs at 0.57 to 0.63 V common mode (tt in CI, every corner by ``make random-corners``),
+       which shows the stage's output, not the threshold.
 
 The reviewer found no fault in the stage's power (0.82 mW for the sub-ADC and bias at tt),
 the latch's input common mode and decision at the corners (0.39 to 1.02 ns), the comparator's
