@@ -267,3 +267,69 @@ Coarse settling run stopped on VDD
    deck's settling run then stopped the same way at ff_1p32V_m40C (at 702 ns, a ph1 edge) and
    at ss_1p08V_m40C, with or without KLU. With steps of at most 1 ns it runs, so every
    conversion deck keeps reltol 1e-3 and 1 ns.
+
+Noise from a typed sampled term
+   noise.sp took kT/C from 9 x 125 fF + 260 fF, while the 224/0.25 um input pair put about
+   0.9 pF on each summing node. The units now come from the array's instances and the summing
+   node's total from an ac charge in the same run, and the input pair is 96/0.15 um (about
+   0.24 pF).
+
+Loop gain limited by the NMOS cascodes
+   The folded cascode's NMOS side gave a cascode gain of about 20, so the loop gain was 52 dB
+   at tt and 47 dB at ff_1p32V_85C. Each NMOS cascode has a common-source booster, and the
+   sinks are twice as wide.
+
+Phase margin lost to the faster loop
+   The boosters and the smaller input capacitance raised the crossover, and the margin fell to
+   46 to 54 deg. The Miller capacitors are 19 um a side and the nulling resistors 7 squares.
+
+Sinks in triode at ff hot, top sources in triode at ss cold
+   Under the booster-set fold node the sinks had 0.249 V against a Vdsat of 0.27 to 0.30 V at
+   ff_1p32V_85C, and M7/M8 had 0.125 V against 0.136 V at ss_1p08V_m40C. The sinks are twice as
+   wide with the bias mirrors scaled, and the bias's M11 is 1/3 um, which lowers VBPC.
+
+Output common mode high at ff hot
+   The output sat 12.4 mV above VCM at ff_1p32V_85C: a supply-dependent replica current, a weak
+   CMFB share and a start that did not settle. The CMFB devices now carry half the output
+   current and the CMFB node starts at VDD - 0.5 V. A 2.4 um replica cut the supply spread but
+   added 27 mV over temperature, and 0.8 um output loads made the spread worse.
+
+Leakage noise on floating summing nodes
+   With holds that no longer load the loops, .noise integrated the leakage of the floating
+   summing nodes as 1/f^2 noise (149 uV against 105 uV above 1 MHz at ff hot), which every
+   cycle's reset removes. The integral starts at 100 kHz.
+
+Amplify-phase operating point out of ph2
+   From the transient's last state the operating point at ss and ff cold had the clock
+   generator out of its amplify state, and the loop read -123 dB. The deck resets before the
+   operating point and refuses a figure unless ph2 is asserted.
+
+Plot numbers in a charge measurement
+   ngspice numbers its plots across all analyses, so the noise deck's charge measurement read
+   the wrong plot. The values are passed in shell variables.
+
+Double-tail comparators kicking the tracking array
+   With the array's edge delayed behind the latch edge, the double-tail input devices fell into
+   deep triode after the latch edge and drew their channel charge from VIN while the array
+   still tracked: 228 fC more from VINP than from VINN at +0.45 V, an input 3 % small and
+   2 LSB of residue error a code. The comparator is now a static preamplifier and a StrongARM
+   latch, which draws 1.8 fC.
+
+Sub-ADC bench through the whole clock generator
+   Driving the latch clock through the whole clock generator cost 229 s a run, because every
+   clock edge costs time steps. The bench drives a copy of the clock generator's own latch-clock
+   driver.
+
+First preamplifier sizing
+   A gain of 1.8 and very small latch devices gave offsets up to 31.5 mV at ff (sigma 10.8 mV),
+   and in the stage a step too small on VDD at the start of ph1. 16 kohm loads (gain about 3), a
+   16 um input pair, a 4/0.5 um latch pair and 0.26 um cross-coupled devices give a sigma of
+   4 mV, and the stage runs.
+
+Faster sub-ADC search
+   A 3 ns first step and 2 ns largest steps ran a sub-ADC bench in 46 s but stopped with a
+   step too small on the bias block's VN node in 2 of 30 runs. The bench keeps 10 ns and 1 ns.
+
+Start-up bench on the output step
+   The 100 us ramp ran with the 10 ns output step as its largest step, 11,000 time points. A
+   largest step of 100 ns on that ramp gave the same figures in a quarter of the time.
