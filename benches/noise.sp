@@ -18,13 +18,13 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 .control
 set num_threads=1
 
-* bias: seven clocked cycles and most of an eighth amplify phase, at the conversion decks'
+* bias: eleven clocked cycles and most of a twelfth amplify phase, at the conversion decks'
 * tolerance, since it only sets the held values that the operating point then refines
 option reltol=1e-3
-tran 0.1n 790n 0 1n
+tran 0.1n 1190n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum_tran find sum_mean at=786n
-meas tran hold_cmfb_tran find v(cmfb_x) at=786n
+meas tran hold_sum_tran find sum_mean at=1186n
+meas tran hold_cmfb_tran find v(cmfb_x) at=1186n
 
 * the operating points start afresh: from the transient's last state ngspice found one at ss and
 * ff cold with the clock generator out of its amplify state
@@ -62,11 +62,26 @@ end
 let kelvin_now = @rvdd[temp] + 273.15
 set kelvin = "$&kelvin_now"
 
-* units of this run, read from the array's instances
-let cs_p = @c.xarr.xcp1.c1[capacitance] + @c.xarr.xcp2.c1[capacitance] + @c.xarr.xcp3.c1[capacitance] + @c.xarr.xcp4.c1[capacitance] + @c.xarr.xcp5.c1[capacitance] + @c.xarr.xcp6.c1[capacitance] + @c.xarr.xcp7.c1[capacitance] + @c.xarr.xcp8.c1[capacitance]
-let cs_n = @c.xarr.xcn1.c1[capacitance] + @c.xarr.xcn2.c1[capacitance] + @c.xarr.xcn3.c1[capacitance] + @c.xarr.xcn4.c1[capacitance] + @c.xarr.xcn5.c1[capacitance] + @c.xarr.xcn6.c1[capacitance] + @c.xarr.xcn7.c1[capacitance] + @c.xarr.xcn8.c1[capacitance]
-let cf_p = @c.xarr.xcpf.c1[capacitance]
-let cf_n = @c.xarr.xcnf.c1[capacitance]
+* units of this run, read from the drawn array's instances in the order p1 to p8, pf, n1 to n8,
+* nf; tests/test_array_post.py checks the names against build/layout/array_magic.spice, and a
+* name that is missing leaves zero, which stops the deck below
+setplot const
+let caps = vector(18)
+let index = 0
+foreach unit x37 x9 x34 x17 x3 x20 x5 x19 x33 x13 x35 x27 x0 x16 x24 x2 x26 x7
+  let value = 0
+  let value = @c.xarr.{$unit}.c1[capacitance]
+  let caps[index] = value
+  let index = index + 1
+end
+if vecmin(caps) <= 0
+  echo "noise: a unit of the drawn array was not found, no figure"
+  quit 1
+end
+let cs_p = caps[0] + caps[1] + caps[2] + caps[3] + caps[4] + caps[5] + caps[6] + caps[7]
+let cf_p = caps[8]
+let cs_n = caps[9] + caps[10] + caps[11] + caps[12] + caps[13] + caps[14] + caps[15] + caps[16]
+let cf_n = caps[17]
 let sampling_ff = 1e15 * (cs_p + cs_n) / 2
 let stage_gain = (cs_p / cf_p + cs_n / cf_n) / 2
 set gain = "$&stage_gain"

@@ -14,13 +14,13 @@ stability: amplify-phase loops of the stage, Tian's probes at the amplifier outp
 .control
 set num_threads=1
 
-* bias: seven clocked cycles and most of an eighth amplify phase, at the conversion decks'
+* bias: eleven clocked cycles and most of a twelfth amplify phase, at the conversion decks'
 * tolerance, since it only sets the held values that the operating point then refines
 option reltol=1e-3
-tran 0.1n 790n 0 1n
+tran 0.1n 1190n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum_tran find sum_mean at=786n
-meas tran hold_cmfb_tran find v(cmfb_x) at=786n
+meas tran hold_sum_tran find sum_mean at=1186n
+meas tran hold_cmfb_tran find v(cmfb_x) at=1186n
 
 * the operating points start afresh: from the transient's last state ngspice found one at ss and
 * ff cold with the clock generator out of its amplify state

@@ -96,7 +96,7 @@ UNIT_NODES = [("SUMP", f"BPP{k}") for k in [*range(1, 9), "F"]] + [("SUMN", f"BP
 def probed_units(deck):
     lines = deck.read_text().splitlines()
     loops = [line.split()[2:] for line in lines if line.strip().startswith("foreach unit ")]
-    assert len(loops) == 1, "testmode.sp must read the units in one foreach loop"
+    assert len(loops) == 1, f"{deck.name} must read the units in one foreach loop"
     return [name.lower() for name in loops[0]]
 
 
@@ -109,10 +109,11 @@ def drawn_units(netlist):
     return units
 
 
-def test_testmode_probes_the_drawn_units():
+@pytest.mark.parametrize("deck", ["testmode.sp", "noise.sp"])
+def test_decks_probe_the_drawn_units(deck):
     netlist = ROOT / "build" / "layout" / "array_magic.spice"
     assert netlist.is_file(), "run make layout first"
-    names = probed_units(ROOT / "benches" / "testmode.sp")
+    names = probed_units(ROOT / "benches" / deck)
     units = drawn_units(netlist)
     assert [units.get(name) for name in names] == UNIT_NODES
 
