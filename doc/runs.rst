@@ -1,69 +1,76 @@
 Record of runs
 ==============
 
-Every figure in the project's documents comes from the schematic: the leaf cells netlisted from
-xschem with their estimated wire loads, and the hand-written parents. No layout exists yet.
+The unit-capacitor array is drawn (layout/array.tcl) and extracted with capacitance only, and
+every bench of the stage simulates that extracted array. Every other cell is simulated from its
+xschem schematic with estimated wire loads, and the parents are hand-written. A figure below is
+therefore "extracted array" where it depends on the array and "schematic" for the rest; none
+comes from a model, because the error model is not built yet.
 
 Sign-off run
 ------------
 
-``signoff run signoff/stage.toml`` in a clean clone, through ``.ci/run`` with an empty HOME, on
-2026-12-22, on a machine with 8 cores, twice. In the first run the spec check took 1747 s of wall
-time with the benches running in parallel and the planted fault's check 700 s (the fault was
-caught); its verdict was SIGNOFF FAIL because the row subadc_budget missed and was not yet
-listed in signoff/pending. With that row listed, the second run gave the same figures, the spec
-check OPEN in 1560 s, the fault check PASS in 725 s, and SIGNOFF OPEN; ``.ci/run`` took 38
-minutes and exited 0. The results are in the README's tables. Rows that missed stand in
-signoff/pending.
+SIGNOFF_RUN_TEXT
 
-In that run the stability bench at ss_1p08V_m40C reached the operating point for its first
-transient only through ngspice's transient fallback, after gmin and source stepping failed. That
-transient runs twenty clocked cycles before the amplify-phase bias is read, and the later
-operating point for the ac analysis converged by gmin stepping; its bias check passed (summing
-nodes within 0.4 mV of VCMI, output common mode within 1.5 mV of VCM).
+CPU time
+--------
 
-CPU time at typical
--------------------
-
-Wall time of each run at tt_1p20V_27C in that sign-off run, with eight ngspice runs sharing the
-machine, so a lone run is faster. Each ngspice run is single-threaded.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs at typical
-     - Seconds a run
-   * - convert (32 conversions and a 10-cycle settling run)
-     - 1
-     - 731
-   * - testmode (8 readings and a 10-cycle settling run, reltol 1e-4)
-     - 10 samples
-     - 401 on average, 504 at most
-   * - subadc (84 decisions)
-     - 10 samples
-     - 142 on average, 159 at most
-   * - stability
-     - 1
-     - 26
-   * - noise (at 85 C)
-     - 1
-     - 22
-   * - startup (1 us and 100 us ramps)
-     - 2
-     - 2 to 3
-   * - array
-     - 10 samples
-     - under 1
-
-The aperture bench ran only at ss_1p08V_m40C and ff_1p32V_85C; alone, each of its runs took
-about 5 minutes while designing. The switches and clocks benches took 7 s and 15 s a run while
-designing.
+CPU_TEXT
 
 Runs while designing
 --------------------
 
-The leaf cells were first run alone through ``signoff sim`` at tt_1p20V_27C, ss_1p08V_m40C and
-ff_1p32V_85C. Those runs are not kept; the figures that matter are the sign-off run's above. The
-run of each block's shortest bench at the crossings of the specification's ranges has not been
-made yet.
+Each run below was one ``signoff sim`` of one bench at the corner named, in a work tree of its
+own, while the design changed; the figures are those of that run, not of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Bench
+     - Corner
+     - What it showed
+   * - switches
+     - all five
+     - Before the bootstrap was mended, its largest gate-oxide voltage was 1.3561 V at
+       ff_1p32V_m40C (1.027 x DVDD) and 1.1285 V at ss_1p08V_m40C (1.045 x DVDD). After it,
+       1.005 to 1.008 x DVDD at the five corners, with the input switch at 157 to 315 ohm.
+   * - convert, first cut
+     - ss_1p08V_m40C
+     - 681 s. The held residue lagged the output by 0.55 to 0.78 mV at a 191 mV residue while
+       the output still moved 0.36 mV in its last 5 ns, a time constant of about 8 ns in the
+       next stage's 0.13 um gates.
+   * - convert, long-channel load
+     - ss_1p08V_m40C, ff_1p32V_m40C
+     - held_vs_output_lsb 0.0195 and, with the 2 um top-plate switch, 0.0157 LSB. With a 6 um
+       top-plate switch the random deck at ff_1p32V_m40C had 0.055 LSB, all of it a 0.14 %
+       gain of the held sample.
+   * - random, settling run at 2 ns steps
+     - ss_1p08V_m40C, ff_1p32V_m40C
+     - stopped with a step too small on VDD at 1.40 and 0.70 us; with 1 ns steps both ran.
+   * - testmode, reltol 1e-3 against 1e-4
+     - tt_1p20V_27C, sample 2
+     - agreement 0.00044 against 0.00031 LSB, fitted gain 0.9979 against 0.9972, readings
+       within about 1.1 uV.
+   * - testmode, six warm-up conversions
+     - tt_1p20V_27C, 10 samples
+     - sample 5 read every unit about 40 uV high against the computed errors (fitted gain
+       0.927) while the output common mode still settled; with twelve, samples 1 to 5 gave
+       fitted gains of 0.989 to 0.995.
+   * - startup, 100 ns steps on the slow ramp
+     - ss_1p08V_m40C
+     - settle_us 2.5488 and 0 as with 10 ns steps, 79 s for both ramps against 319 s.
+   * - stability
+     - ff_1p32V_m40C
+     - every homotopy of the operating point failed and the transient fallback left the clock
+       generator out of ph2, with the amplifier's deck as it came and at either tolerance of
+       the bias transient. With the phases' amplify state as a node set it ran: 72.1 deg.
+   * - aperture
+     - ss_1p08V_m40C, ff_1p32V_85C
+     - range_margin_mv 28.6 and 26.1 with the four-conversion wait; the code change is located
+       to within half of a 4.8 mV step.
+
+Records
+-------
+
+RECORDS_TEXT

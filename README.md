@@ -93,7 +93,10 @@ signoff/pending with their reasons. doc/runs.rst records the CPU time of each be
 
 While CLK is high the top-plate switches hold both summing nodes at VCMI and every unit's
 bottom plate tracks its input through its bootstrapped switch. The early phase ck1e falls first
-and takes the sample; the comparators latch on the same edge. After a non-overlap gap the
+and takes the sample; the comparators latch on the same edge. Each comparator is a static
+preamplifier, whose signal and reference pairs compare the input with its ladder taps on rppd
+loads, and a StrongARM latch; the preamplifier lags the input by about as much as the array does,
+so both take nearly the same instant of a moving input. After a non-overlap gap the
 feedback unit closes around the OTA and unit u (u = 1 to 7) goes to +Vref when comparator 7 + u
 decides above, to -Vref when comparator 8 - u decides below, and stays at VCM otherwise, so an
 undecided comparator costs one code inside the redundancy. The residue is 8 Vin - D x 0.5 V with
@@ -108,7 +111,7 @@ and with unit k at the positive reference and unit 8 at the negative one it give
 
 | Path | Content |
 |---|---|
-| cells/*.sch | leaf cells as xschem schematics, with the reasons for their sizes beside the devices; the schematic cells carry estimated wire loads as cw* capacitors |
+| cells/*.sch | leaf cells as xschem schematics, with the reasons for their sizes beside the devices; the cells that are not drawn carry estimated wire loads as cw* capacitors |
 | layout/array.tcl | the Magic script that draws the unit-capacitor array; layout/array_png.py makes doc/array_layout.png from its GDS |
 | spice/stage.spice, spice/subadc.spice | the hand-written parents |
 | benches/*.sp | ngspice decks, one a bench; harness.spice, harness_core.spice, amplify.spice, nextstage.spice and idle_test.spice are shared by several, and make_random.py writes random.sp |
