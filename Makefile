@@ -55,8 +55,9 @@ ramp: setup netlist
 	signoff sim sweeps/records.toml ramp --corner $(CORNERS) -j $(JOBS) --out build/sweeps/ramp
 
 mismatch-extremes: setup netlist
-	signoff sim signoff/stage.toml array subadc testmode --corner ss_1p08V_m40C,ff_1p32V_85C \
+	signoff sim signoff/stage.toml testmode --corner ss_1p08V_m40C,ff_1p32V_85C \
 		-j $(JOBS) --out build/sweeps/mismatch
+	signoff sim sweeps/records.toml array -j $(JOBS) --out build/sweeps/mismatch_array
 
 clean:
 	rm -rf build

@@ -10,12 +10,75 @@ comes from a model, because the error model is not built yet.
 Sign-off run
 ------------
 
-SIGNOFF_RUN_TEXT
+``bash .ci/run`` in a fresh clone of the last bench and design change, with an empty HOME and
+CI=true, on 2026-12-22, on a machine with 8 cores. ``make test`` passed its 79 tests, and
+``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS match, the
+ratio row met (0.00434 to 0.00528 %) and the planted layout fault caught.
+``signoff run signoff/stage.toml`` ended in SIGNOFF OPEN: 31 of its 37 rows met, and the six
+that failed are the error model's and the sequencer's, which are not built and stand in
+signoff/pending; the planted unit-logic fault failed function_typ as it must. ``.ci/run`` took
+24 minutes and exited 0. The README's tables hold its figures. The commits after that run
+change documents, the rows of signoff/pending without a colon (which signoff does not judge),
+and the make targets' sweeps (the Makefile's mismatch-extremes target and sweeps/records.toml),
+which CI does not run.
 
 CPU time
 --------
 
-CPU_TEXT
+Each figure is the span from a run folder's run.sp to its last log, summed over the folders of
+the sign-off run above by ``python3 scripts/cpu_seconds.py``; eight single-threaded ngspice runs
+shared the machine, so a lone run is somewhat faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU seconds
+   * - convert
+     - 5 corners
+     - 1982
+   * - testmode
+     - 10 samples
+     - 1823
+   * - subadc
+     - 30 (10 samples at three corners)
+     - 1537
+   * - stability
+     - 5 corners
+     - 625
+   * - aperture
+     - 2 corners
+     - 375
+   * - noise
+     - 3 corners at 85 C
+     - 369
+   * - startup
+     - 10 (two ramps at five corners)
+     - 267
+   * - random
+     - 1 (tt)
+     - 245
+   * - clocks
+     - 5 corners
+     - 99
+   * - switches
+     - 5 corners
+     - 32
+   * - array (stage, 10 samples, and signoff/array.toml, 3 corners)
+     - 13
+     - 8
+   * - planted fault unit3_references_swapped (convert at tt)
+     - 1
+     - 324
+   * - total
+     -
+     - 7686
+
+The first cut's CI took about 12,100 CPU seconds. This one takes 7,686, or about 64 minutes on
+a 2-core machine, inside the 120-minute limit but 186 s over the 7,500 s aimed at; the extracted
+array, its DRC, LVS and extraction and the random-input run are included. The remaining levers
+are named in signoff/pending.
 
 Runs while designing
 --------------------
