@@ -254,7 +254,8 @@ below was repaired at its cause, and the last column names the run that now cove
        mode runs at reltol 1e-3 (the unit errors of one sample moved by about 1 uV against
        1e-4). The comparator has 21 transistors instead of 39. Start-up takes 100 ns steps on
        its slow ramp, and stability and noise set their holds from eight cycles at reltol 1e-3.
-       No row lost a corner, sample or input.
+       No row lost a corner, sample or input. The clean-clone run took 7,686 CPU seconds, 186 s
+       over the 7,500 aimed at, which stands in signoff/pending.
      - CPU seconds of each bench in the last sign-off run, in doc/runs.rst.
    * - 19
      - residue_error, dnl and testmode are specified with the extracted array, and the README
