@@ -333,3 +333,19 @@ Faster sub-ADC search
 Start-up bench on the output step
    The 100 us ramp ran with the 10 ns output step as its largest step, 11,000 time points. A
    largest step of 100 ns on that ramp gave the same figures in a quarter of the time.
+
+Noise deck probing the schematic's capacitor names
+   Written against the schematic array, the noise deck read @c.xarr.xcp1.c1 and so on, which
+   the extracted array does not have, so the first whole run gave no noise figure at any corner.
+   It now reads the drawn units by their extracted names, which tests/test_array_post.py checks
+   against the extracted netlist, and stops if one is missing.
+
+Amplify-phase operating point at ff cold
+   With the mended bootstrap, the next stage's new load and the extracted array, every homotopy
+   of the amplify-phase operating point failed at ff_1p32V_m40C and the transient fallback left
+   the clock generator out of ph2. A node set of the phases' amplify state guides it there.
+
+Test-mode readings during common-mode settling
+   With six warm-up conversions from VDD - 0.5 V in place of the ten-cycle settling run, the
+   output common mode of one mismatch sample still moved during the readings, and every unit
+   read about 40 uV high (fitted gain 0.927). Twelve warm-up conversions settle it.
