@@ -136,4 +136,69 @@ own, while the design changed; the figures are those of that run, not of the sig
 Records
 -------
 
-RECORDS_TEXT
+The make targets below ran on 2026-12-22 after the sign-off run, on the same commit's design,
+with two to four runs a target in parallel. Their figures are from the extracted array and the
+schematic cells, as in the sign-off run. Failures are recorded as they came.
+
+``make random-corners``: the 24 seeded random inputs at the five corners. Every corner met both
+random rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output error (LSB)
+     - Residue error (LSB)
+     - Gain error (%)
+     - Power (mW)
+   * - tt_1p20V_27C
+     - 0
+     - 0.037
+     - -0.014
+     - 1.91
+   * - ss_1p08V_m40C
+     - 0
+     - 0.028
+     - 0.005
+     - 0.95
+   * - ss_1p08V_85C
+     - 0
+     - 0.054
+     - -0.013
+     - 1.56
+   * - ff_1p32V_m40C
+     - 0
+     - 0.037
+     - -0.024
+     - 2.24
+   * - ff_1p32V_85C
+     - 0
+     - 0.070
+     - -0.089
+     - 3.33
+
+``make ramp``: the whole stage from a 1 us supply ramp from zero, with no start values, and the
+last 13 conversions of the 4.6 us run judged (nine levels in turn, both ends among them). At every corner
+the output error was 1 LSB, from the -499 mV level that sits 0.02 LSB from a code boundary as in
+convert, and the residue error 0.022 (tt), 0.029 (ss_1p08V_m40C), 0.035 (ss_1p08V_85C), 0.030
+(ff_1p32V_m40C) and 0.043 LSB (ff_1p32V_85C). The output common mode was within 6 mV of VCM.
+
+``make crossings``: each block's shortest bench at ff_1p08V_85C, ss_1p32V_m40C,
+ss_bcs_1p08V_m40C (slow transistors, fast passives) and ff_wcs_1p32V_85C (fast transistors, slow
+passives), without mismatch. The switch rows, the bootstrap's oxide row (worst 1.0095 x DVDD at
+ss_bcs_1p08V_m40C), the clock rows (gap at least 1.35 ns, ph2e lead at least 0.89 ns, next-stage
+release at least 0.50 ns) and start-up (worst 1.89 us) held at all four. The sub-ADC's threshold
+error without mismatch was 2.5 to 3.5 mV and its decision at most 1.09 ns. Stability gave 65.2
+and 80.5 deg at ss_bcs_1p08V_m40C and 74.3 and 83.2 deg at ff_wcs_1p32V_85C. It gave no figure at
+the other two: at ff_1p08V_85C the amplify-phase output common mode sat at 589.5 mV, 10.5 mV
+from VCM, and the bench refuses a bias more than 10 mV off; at ss_1p32V_m40C every homotopy of
+the operating point and its transient fallback failed. Both stand in signoff/pending.
+
+``make mismatch-extremes``: ten mismatch samples at ss_1p08V_m40C and ff_1p32V_85C. The
+extracted array's DNL was 0.219 LSB at worst (ss_1p08V_m40C, sample 3), the same as at tt. Test
+mode failed twice in 20 runs. At ss_1p08V_m40C sample 8 every unit read about 140 uV low
+against the computed errors (fitted gain 0.920), the signature of a common mode still settling
+during the readings; another sample gave 0.969. At ff_1p32V_85C sample 2 the transient stopped
+with a step too small on VDD at 802 ns. The other 18 runs agreed within 0.0030 LSB with fitted
+gains of 0.986 to 0.997. The sub-ADC's samples at these corners run in CI (row subadc_budget).
+
