@@ -18,11 +18,11 @@ symmetric technique of the reference design (see the references below). Everythi
 VINP/VINN --+--> [bootstrap x2] --> gates of the 8 input switches of each side
             |      [unit_switch x16] [fb_switch x2] <-- [unit_logic x8] <-- Q/QB, TEST, TUP, TDN
             |              | bottom plates
-            |      [array: 2 x (8 + 1) units, dummy ring, shield on VCM]
+            |      [array, drawn: 2 x (8 + 1) units, dummy ring, shield on VCM]
             |              | summing nodes, [topplate_switch x2] to VCMI
             |      [ota + SC CMFB] --> VOUTP/VOUTN
             |
-            +--> [subadc: ladder + 14 comparators with SR latches] --> Q1..Q14
+            +--> [subadc: ladder + 14 preamplifiers and latches] --> Q1..Q14
                  [bias: constant-gm, start-up, VCMI, VBCMP] --> ota, comparators
 VREFP, VREFN, VCM --> unit switches, CMFB, shield       VREFP_LADDER, VREFN_LADDER --> ladder
 ```
