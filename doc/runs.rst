@@ -19,8 +19,10 @@ that failed are the error model's and the sequencer's, which are not built and s
 signoff/pending; the planted unit-logic fault failed function_typ as it must. ``.ci/run`` took
 24 minutes and exited 0. The README's tables hold its figures. The commits after that run
 change documents, the rows of signoff/pending without a colon (which signoff does not judge),
-and the make targets' sweeps (the Makefile's mismatch-extremes target and sweeps/records.toml),
-which CI does not run.
+the make targets' sweeps (the Makefile's mismatch-extremes target and sweeps/records.toml),
+which CI does not run, and one rename in emmer/conversions.py (one edge-finding helper for
+rising and falling edges), after which ``make test`` passed and the post script gave the same
+figures on the random run's raw file at tt.
 
 CPU time
 --------

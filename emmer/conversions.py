@@ -91,11 +91,11 @@ def extract(raw, warmup):
     output_at_release = value_at(time, output, first_gate - 0.02e-9)
     # the next stage samples on its top plate: its held charge stops following the output once
     # PH2E starts to fall
-    next_sample = first_fall_after(time, ph2e, gate_start_level(ph2e), end - EDGE_WINDOW)
+    next_sample = first_crossing_after(time, ph2e, gate_start_level(ph2e), end - EDGE_WINDOW)
     # the next stage's transmission gate is off once PH2 is low and its own ph2b is high
     ph2b = need(raw, "v(xnextp.ph2b)")
-    load_off = np.maximum(first_fall_after(time, ph2, swing_level(ph2, 0.1), end),
-                          first_rise_after(time, ph2b, swing_level(ph2b, 0.9), end))
+    load_off = np.maximum(first_crossing_after(time, ph2, swing_level(ph2, 0.1), end),
+                          first_crossing_after(time, ph2b, swing_level(ph2b, 0.9), end, "rise"))
     output_at_next_sample = value_at(time, output, next_sample - 0.02e-9)
     output_late = value_at(time, output, end - LATE)
     output_cm = value_at(time, (need(raw, "v(voutp)") + need(raw, "v(voutn)")) / 2, end)
@@ -106,24 +106,18 @@ def extract(raw, warmup):
                        output_late, output_cm, ref_span)
 
 
-def falls_after(time, signal, level, starts, edge="fall"):
+def crossings_after(time, signal, level, starts, edge="fall"):
     """First crossing of level after each start, NaN where there is none."""
-    falls = np.append(crossings(time, signal, level, edge), np.nan)
-    index = np.searchsorted(falls[:-1], starts, side="right")
-    return falls[index]
+    found = np.append(crossings(time, signal, level, edge), np.nan)
+    index = np.searchsorted(found[:-1], starts, side="right")
+    return found[index]
 
 
-def first_fall_after(time, signal, level, starts):
-    result = falls_after(time, signal, level, starts)
+def first_crossing_after(time, signal, level, starts, edge="fall"):
+    result = crossings_after(time, signal, level, starts, edge)
     if np.any(np.isnan(result)):
-        raise ConversionError("no falling edge after the end of amplify")
-    return result
-
-
-def first_rise_after(time, signal, level, starts):
-    result = falls_after(time, signal, level, starts, "rise")
-    if np.any(np.isnan(result)):
-        raise ConversionError("no rising edge after the end of amplify")
+        name = "falling" if edge == "fall" else "rising"
+        raise ConversionError(f"no {name} edge after the end of amplify")
     return result
 
 
@@ -142,7 +136,7 @@ def release_edges(raw, time, level, ends):
     """Time at which the first DAC or feedback gate starts to fall after each end of amplify."""
     gates = [name for name in raw if name.startswith("v(xdut.up") or name.startswith("v(xdut.dn")]
     gates.append("v(xdut.ck2)")
-    falls = np.array([falls_after(time, need(raw, name), level, ends) for name in gates])
+    falls = np.array([crossings_after(time, need(raw, name), level, ends) for name in gates])
     if np.any(np.all(np.isnan(falls), axis=0)):
         raise ConversionError("no DAC gate falls after the end of amplify")
     return np.nanmin(falls, axis=0)
