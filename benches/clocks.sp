@@ -4,11 +4,11 @@ clock phases and unit switch drive order
 .param edge=150p
 .param rsrc=50
 .param vin=0.6
-.param vcmi=0.35
-.param vcm=0.6
+.param vcm=0.6 vref=0.25 vcmi_next=0.35
 
 * the run starts from a supply ramp, because the operating point with both bootstraps fails at ss cold
 vdvdd dvdd 0 pwl(0 0 5n {dvdd})
+vvdd vdd 0 pwl(0 0 5n {vdd})
 vvss vss 0 0
 .global sub!
 vsub sub! 0 0
@@ -18,12 +18,8 @@ vclk clk_src 0 pulse(0 {dvdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
 rclk clk_src clk {rsrc}
 vin_p vin_src 0 {vin}
 rvin vin_src vin {rsrc}
-vvcmi vcmi_src 0 {vcmi}
-rvcmi vcmi_src vcmi 10
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
-vvout vout_src 0 {vcm}
-rvout vout_src vout 10
 
 * decisions: unit 1 up before ph2, unit 2 down late in ph2, the others undecided
 vqh1 qh1_src 0 pulse(0 {dvdd} {tclk+1.6n} {edge} {edge} {tclk/2-0.6n} {10*tclk})
@@ -41,19 +37,23 @@ rtdn tdn_src tdn {rsrc}
 
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat ph1_out ph2_out ph2e_out dvdd vss clockgen
 
-* stage loads: top plates, feedback units, bootstraps
+* every load of the phases is the stage's own cell: the extracted array, the amplifier and its
+* bias, the sub-ADC on LAT and the next stage on the buffered outputs; units 1 to 3 take their
+* decisions from bench sources, so that the drive order can be timed, and units 4 to 8 from the
+* sub-ADC as in the stage
+xbias vbp vbpc vbn vbnc vcmi vbcmp vdd vss bias
+xota sumn sump voutp voutn vcm ph1 ph1b ph2 ph2b vbp vbpc vbn cmfb cmfb vdd vss ota
 xtopp sump vcmi ph1e ph1eb dvdd vss topplate_switch
 xtopn sumn vcmi ph1e ph1eb dvdd vss topplate_switch
-csump sump 0 1.4p
-csumn sumn 0 1.4p
-xfbp bpfp vout vcm ph1 ph1b ph2 ph2b dvdd vss fb_switch
-xfbn bpfn vout vcm ph1 ph1b ph2 ph2b dvdd vss fb_switch
-cbpfp bpfp 0 125f
-cbpfn bpfn 0 125f
+cwsump sump vss 10f
+cwsumn sumn vss 10f
+xarr sump sumn bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bpfp bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bpfn vcm array
+xfbp bpfp voutp vcm ph1 ph1b ph2 ph2b dvdd vss fb_switch
+xfbn bpfn voutn vcm ph1 ph1b ph2 ph2b dvdd vss fb_switch
 xbootp vin gp ph1 ph1b test dvdd vss bootstrap
 xbootn vin gn ph1 ph1b test dvdd vss bootstrap
 
-* units 1 to 3 drive real switches on both sides
+* units 1 to 3 on bench decisions
 xl1 qh1 vss test tup vss ph1 ph1b ph2 ph2b up1 upb1 dn1 dnb1 cm1 cmb1 dvdd vss unit_logic
 xl2 vss ql2 test vss vss ph1 ph1b ph2 ph2b up2 upb2 dn2 dnb2 cm2 cmb2 dvdd vss unit_logic
 xl3 vss vss test tup tdn ph1 ph1b ph2 ph2b up3 upb3 dn3 dnb3 cm3 cmb3 dvdd vss unit_logic
@@ -63,107 +63,50 @@ xs2p bp2p vin gp vrefp vrefn vcm up2 upb2 dn2 dnb2 cm2 cmb2 dvdd vss unit_switch
 xs2n bp2n vin gn vrefn vrefp vcm up2 upb2 dn2 dnb2 cm2 cmb2 dvdd vss unit_switch
 xs3p bp3p vin gp vrefp vrefn vcm up3 upb3 dn3 dnb3 cm3 cmb3 dvdd vss unit_switch
 xs3n bp3n vin gn vrefn vrefp vcm up3 upb3 dn3 dnb3 cm3 cmb3 dvdd vss unit_switch
-cbp1p bp1p 0 125f
-cbp1n bp1n 0 125f
-cbp2p bp2p 0 125f
-cbp2n bp2n 0 125f
-cbp3p bp3p 0 125f
-cbp3n bp3n 0 125f
-vvrefp vrefp_src 0 0.85
+
+* units 4 to 8 as in the stage, at VCM in the test run
+xl4 q11 qb4 test vss vss ph1 ph1b ph2 ph2b up4 upb4 dn4 dnb4 cm4 cmb4 dvdd vss unit_logic
+xl5 q12 qb3 test vss vss ph1 ph1b ph2 ph2b up5 upb5 dn5 dnb5 cm5 cmb5 dvdd vss unit_logic
+xl6 q13 qb2 test vss vss ph1 ph1b ph2 ph2b up6 upb6 dn6 dnb6 cm6 cmb6 dvdd vss unit_logic
+xl7 q14 qb1 test vss vss ph1 ph1b ph2 ph2b up7 upb7 dn7 dnb7 cm7 cmb7 dvdd vss unit_logic
+xl8 vss vss test vss vss ph1 ph1b ph2 ph2b up8 upb8 dn8 dnb8 cm8 cmb8 dvdd vss unit_logic
+xs4p bp4p vin gp vrefp vrefn vcm up4 upb4 dn4 dnb4 cm4 cmb4 dvdd vss unit_switch
+xs4n bp4n vin gn vrefn vrefp vcm up4 upb4 dn4 dnb4 cm4 cmb4 dvdd vss unit_switch
+xs5p bp5p vin gp vrefp vrefn vcm up5 upb5 dn5 dnb5 cm5 cmb5 dvdd vss unit_switch
+xs5n bp5n vin gn vrefn vrefp vcm up5 upb5 dn5 dnb5 cm5 cmb5 dvdd vss unit_switch
+xs6p bp6p vin gp vrefp vrefn vcm up6 upb6 dn6 dnb6 cm6 cmb6 dvdd vss unit_switch
+xs6n bp6n vin gn vrefn vrefp vcm up6 upb6 dn6 dnb6 cm6 cmb6 dvdd vss unit_switch
+xs7p bp7p vin gp vrefp vrefn vcm up7 upb7 dn7 dnb7 cm7 cmb7 dvdd vss unit_switch
+xs7n bp7n vin gn vrefn vrefp vcm up7 upb7 dn7 dnb7 cm7 cmb7 dvdd vss unit_switch
+xs8p bp8p vin gp vrefp vrefn vcm up8 upb8 dn8 dnb8 cm8 cmb8 dvdd vss unit_switch
+xs8n bp8n vin gn vrefn vrefp vcm up8 upb8 dn8 dnb8 cm8 cmb8 dvdd vss unit_switch
+
+* references
+vvrefp vrefp_src 0 {vcm+vref}
 rvrefp vrefp_src vrefp 10
-vvrefn vrefn_src 0 0.35
+vvrefn vrefn_src 0 {vcm-vref}
 rvrefn vrefn_src vrefn 10
+vvrefpl vrefpl_src 0 {vcm+vref}
+rvrefpl vrefpl_src vrefp_ladder 10
+vvrefnl vrefnl_src 0 {vcm-vref}
+rvrefnl vrefnl_src vrefn_ladder 10
 
-* units 4 to 8 as the capacitance of their logic inputs and input-switch gates
-cu1 ph1 0 50f
-cu1b ph1b 0 75f
-cu2 ph2 0 100f
-cu2b ph2b 0 75f
-cgp gp 0 75f
-cgn gn 0 75f
+* sub-ADC on LAT; with both inputs at VCM it leaves units 4 to 7 undecided. Its outputs to
+* units 1 to 3 are left open, because those units take bench decisions.
+xsub vin vin vrefp_ladder vrefn_ladder lat vbcmp q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 vdd vss subadc
 
-* latch clock: the gates that it drives in the 14 comparators
-xlatn1 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp1 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq1 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr1 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats1 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn2 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp2 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq2 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr2 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats2 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn3 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp3 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq3 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr3 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats3 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn4 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp4 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq4 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr4 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats4 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn5 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp5 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq5 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr5 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats5 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn6 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp6 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq6 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr6 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats6 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn7 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp7 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq7 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr7 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats7 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn8 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp8 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq8 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr8 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats8 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn9 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp9 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq9 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr9 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats9 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn10 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp10 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq10 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr10 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats10 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn11 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp11 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq11 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr11 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats11 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn12 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp12 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq12 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr12 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats12 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn13 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp13 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq13 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr13 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats13 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatn14 vss lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xlatp14 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatq14 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlatr14 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlats14 dvdd lat dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+* next stage on the buffered phases
+vvnext vnext_src 0 {vcmi_next}
+rvnext vnext_src vcmi_next 10
+xnextp voutp ntp nbp ph2_out ph2e_out vcmi_next dvdd vss nextstage
+xnextn voutn ntn nbn ph2_out ph2e_out vcmi_next dvdd vss nextstage
+cwph1out ph1_out vss 20f
 
-* ota switches and the next stage, as gate capacitance
-cota1 ph1 0 100f
-cota1b ph1b 0 180f
-cota2 ph2 0 40f
-cota2b ph2b 0 60f
-cout1 ph1_out 0 50f
-cout2 ph2_out 0 50f
-cout3 ph2e_out 0 50f
+.include ../spice/subadc.spice
+.include nextstage.spice
 
-.options method=gear reltol=1e-3
+.ic v(cmfb)={vdd-0.5}
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1

@@ -204,3 +204,34 @@ during the readings; another sample gave 0.969. At ff_1p32V_85C sample 2 the tra
 with a step too small on VDD at 802 ns. The other 18 runs agreed within 0.0030 LSB with fitted
 gains of 0.986 to 0.997. The sub-ADC's samples at these corners run in CI (row subadc_budget).
 
+
+Runs after the sign-off run
+---------------------------
+
+These lone ``signoff sim`` runs followed the sign-off run above; CI was not run again after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Bench
+     - Corner
+     - What it showed
+   * - random with the planted unit-logic fault applied to a copy
+     - tt_1p20V_27C
+     - output_error_lsb 96 against the row's 1 LSB, so random_function catches the fault; 221 s.
+   * - clocks with the stage's own loads
+     - tt_1p20V_27C, ss_1p08V_m40C, ff_1p32V_85C
+     - ph2e_lead_ns 0.955, 1.251 and 0.799; gap_min_ns 1.381, 1.733 and 1.244;
+       release_after_ph2_out_ns 0.538, 0.744 and 0.440. 57 s at tt.
+   * - subadc, no mismatch
+     - ss_1p08V_m40C
+     - threshold_error_mv 2.5, decision_ns 0.963; 49 s.
+   * - testmode, two samples
+     - tt_1p20V_27C, ss_1p08V_m40C
+     - all four passed (fitted gains 0.969 to 0.997); the output common mode came within 100 uV
+       only after 14 to 16 conversions, 125 to 133 s a sample.
+   * - stability with C5 and C6 at 10.8 um (reverted)
+     - five corners
+     - phase margins 66.5 to 72.1 deg and common-mode 68.3 to 80.9 deg at four corners; no
+       operating point at ff_1p32V_m40C.
