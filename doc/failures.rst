@@ -351,11 +351,9 @@ Test-mode readings during common-mode settling
    read about 40 uV high (fitted gain 0.927). Twelve warm-up conversions settle it.
 
 Common-mode settling in test mode
----------------------------------
-
-The switched-capacitor CMFB keeps 0.60 to 0.61 of its error each cycle, and its settled voltage
-moves by about 20 mV with the mismatch draw, so a fixed start leaves the output common mode 130
-to 205 mV off after the first cycle. Test mode's offset reading at cycle 12 then still drifts
-by 0.4 to 0.7 mV (waveforms of testmode at tt_1p20V_27C and ss_1p08V_m40C, two samples each).
-A larger charge-transfer capacitor was tried and reverted, because stability found no operating
-point at ff_1p32V_m40C with it. Not mended; the case stands in signoff/pending.
+   The switched-capacitor CMFB keeps 0.60 to 0.61 of its error each cycle, and its settled voltage
+   moves by about 20 mV with the mismatch draw, so a fixed start leaves the output common mode 130
+   to 205 mV off after the first cycle. Test mode's offset reading at cycle 12 then still drifts
+   by 0.4 to 0.7 mV (waveforms of testmode at tt_1p20V_27C and ss_1p08V_m40C, two samples each).
+   A larger charge-transfer capacitor was tried and reverted, because stability found no operating
+   point at ff_1p32V_m40C with it. Not mended; the case stands in signoff/pending.
