@@ -85,7 +85,11 @@ The project's own rows, from the same run:
 The aperture margin is met by 0.3 mV at ff_1p32V_85C, and the bench locates the code change
 only to half of its 4.8 mV step, so it is not a closed margin. The drawn array passes DRC and
 LVS with zero errors (SIGNOFF PASS for signoff/array.toml), and its planted layout fault was
-caught. The stage's verdict is SIGNOFF OPEN: what failed is the error model and the sequencer,
+caught. The three clock rows above come from that run's clocks bench, which loaded the phases with
+typed capacitors; the bench now loads them with the stage's own cells, and its lone schematic runs
+at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C (doc/runs.rst) met all three, but the sign-off run
+has not been repeated with it. The planted unit-logic fault is now judged by random_function
+instead of function_typ, also not yet in a sign-off run. The stage's verdict is SIGNOFF OPEN: what failed is the error model and the sequencer,
 which are not built, and stands in signoff/pending with the other open items. doc/runs.rst
 records the CPU time of each bench and the longer runs of the make targets.
 
