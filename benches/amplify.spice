@@ -6,6 +6,10 @@
 .global sub!
 vsub sub! 0 0
 
+* a 1 Tohm path on every node: without it the first operating point at ff_1p32V_m40C came out
+* NaN once the cascode boosters were resized
+.options rshunt=1e12
+
 * supplies and references
 vsvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.1

@@ -1,11 +1,11 @@
 aperture: whole stage, 16 conversions of a full-scale sine just above fs/2
 * the sine is chosen so that even samples rise through +1/32 V and odd samples fall through -1/32 V
-* in steps of 4.8 mV near full slope; samples taken {warm} + 50.5 ns + 100 ns n, after four
-* conversions at the bottom of the range while the CMFB settles
+* in steps of 4.8 mV near full slope; samples taken {warm} + 50.5 ns + 100 ns n, after two
+* conversions at the bottom of the range
 .param period=100n
 .param vcm=0.6 vref=0.25 vcmi_next=0.35
 .param rsrc=50 rref=10
-.param fin=5.0076558e6 phase=-90.10 warm=400n
+.param fin=5.0076558e6 phase=-90.10 warm=200n
 
 .include ../spice/stage.spice
 .include ../spice/subadc.spice
@@ -17,14 +17,13 @@ aperture: whole stage, 16 conversions of a full-scale sine just above fs/2
 vsinp vinp_src 0 sin({vcm} 0.25 {fin} {warm} 0 {phase})
 vsinn vinn_src 0 sin({vcm} -0.25 {fin} {warm} 0 {phase})
 
-* start in ph1 with the CMFB node near its settled value, about VDD - 0.5 V at every corner
-.ic v(xdut.cmfb)={vdd-0.5}
+.include settled_start.spice
 
 .options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
-tran 0.1n 2205n 0 1n
+tran 0.1n 2005n 0 1n
 set filetype=binary
 write aperture.raw
 .endc

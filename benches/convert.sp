@@ -2,7 +2,7 @@ convert: whole stage, 32 DC conversions into the next stage's sampling network
 .param period=100n
 .param vcm=0.6 vref=0.25 vcmi_next=0.35
 .param rsrc=50 rref=10
-.param warm=400n
+.param warm=0
 
 .include ../spice/stage.spice
 .include ../spice/subadc.spice
@@ -81,16 +81,13 @@ vsinn vinn_src 0 pwl(0 0.599800
 + 3160n 0.393225 3162n 0.350500
 + 3260n 0.350500 3262n 0.599800) td={warm}
 
-* start in ph1 with the CMFB node near its settled value, about VDD - 0.5 V at every corner; the
-* input waits at mid-scale for {warm}, four conversions more than the two warm-up conversions of
-* the list, while the CMFB settles the rest
-.ic v(xdut.cmfb)={vdd-0.5}
+.include settled_start.spice
 
 .options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
-tran 0.1n 3805n 0 1n
+tran 0.1n 3405n 0 1n
 set filetype=binary
 write convert.raw
 rusage traniter tranpoints trantime

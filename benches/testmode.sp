@@ -2,7 +2,7 @@ testmode: whole stage driven by the test sequence, unit errors against the array
 .param period=100n
 .param vcm=0.6 vref=0.25 vcmi_next=0.35
 .param rsrc=50 rref=10 rtest=100
-.param warm=1000n
+.param warm=200n
 
 .include ../spice/stage.spice
 .include ../spice/subadc.spice
@@ -50,11 +50,9 @@ rtdn7 tdn7_src tdn7 {rtest}
 vstdn8 tdn8_src 0 pwl(0 0 302n 0 302.2n {dvdd}) td={warm}
 rtdn8 tdn8_src tdn8 {rtest}
 
-* start in ph1 with the CMFB node near its settled value, about VDD - 0.5 V at every corner; the
-* sequence waits {warm}, ten conversions more than its two warm-up conversions, while the CMFB
-* settles the rest, because a common-mode drift during the readings shifts them all alike (after
-* four more, one sample's fitted gain was 0.927)
-.ic v(xdut.cmfb)={vdd-0.5}
+* two idle conversions before the sequence's own two; a common-mode drift during the readings
+* would shift them all alike
+.include settled_start.spice
 
 * reltol 1e-3 read one sample's unit errors within about 1 uV of a run at 1e-4 (agreement
 * 0.00044 against 0.00031 LSB), far inside the row's 0.39 mV at the output
@@ -63,7 +61,7 @@ rtdn8 tdn8_src tdn8 {rtest}
 .control
 set num_threads=1
 set numdgt=12
-tran 0.1n 2005n 0 1n
+tran 0.1n 1205n 0 1n
 set filetype=binary
 write testmode.raw
 

@@ -54,17 +54,18 @@ C {lab_pin.sym} 1520 70 0 0 {name=l22 lab=FOLDP}
 C {lab_pin.sym} 1520 130 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=VSS}
 T {trim share of the fold current keeps CMT fast} 1460 30 0 0 0.2 0.2 {}
+T {short, so the boosters drive a small gate} 1980 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=M25 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 100 0 0 {name=l25 lab=CMT}
 C {lab_pin.sym} 1780 70 0 0 {name=l26 lab=FOLDN}
 C {lab_pin.sym} 1780 130 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1780 100 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 100 0 0 {name=M5 l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 100 0 0 {name=M5 l=0.5u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 100 0 0 {name=l29 lab=BNP}
 C {lab_pin.sym} 2040 70 0 0 {name=l30 lab=GP}
 C {lab_pin.sym} 2040 130 0 0 {name=l31 lab=FOLDP}
 C {lab_pin.sym} 2040 100 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M6 l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M6 l=0.5u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 300 0 0 {name=l33 lab=BNN}
 C {lab_pin.sym} 220 270 0 0 {name=l34 lab=GN}
 C {lab_pin.sym} 220 330 0 0 {name=l35 lab=FOLDN}
@@ -316,24 +317,24 @@ C {capa.sym} 2020 1900 0 0 {name=cw8 value=3f}
 C {lab_pin.sym} 2020 1870 0 0 {name=l215 lab=TAIL}
 C {lab_pin.sym} 2020 1930 0 0 {name=l216 lab=VSS}
 T {cascode boosters} 200 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MB1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MB1 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2100 0 0 {name=l217 lab=FOLDP}
 C {lab_pin.sym} 220 2070 0 0 {name=l218 lab=BNP}
 C {lab_pin.sym} 220 2130 0 0 {name=l219 lab=VSS}
 C {lab_pin.sym} 220 2100 0 0 {name=l220 lab=VSS}
-T {its gate-source voltage sets FOLDP, low enough to leave the cascode saturated at ss cold} 160 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 2100 0 0 {name=MB2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {its gate-source voltage sets FOLDP, low enough to keep the cascode saturated at ss cold under mismatch} 160 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 2100 0 0 {name=MB2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2100 0 0 {name=l221 lab=FOLDN}
 C {lab_pin.sym} 480 2070 0 0 {name=l222 lab=BNN}
 C {lab_pin.sym} 480 2130 0 0 {name=l223 lab=VSS}
 C {lab_pin.sym} 480 2100 0 0 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2100 0 0 {name=MB3 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2100 0 0 {name=MB3 l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 2100 0 0 {name=l225 lab=VBP}
 C {lab_pin.sym} 740 2070 0 0 {name=l226 lab=VDD}
 C {lab_pin.sym} 740 2130 0 0 {name=l227 lab=BNP}
 C {lab_pin.sym} 740 2100 0 0 {name=l228 lab=VDD}
-T {about 15 uA puts the booster loops well above the main crossover} 680 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 2100 0 0 {name=MB4 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 30 uA keeps the booster loops above the main crossover} 680 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 2100 0 0 {name=MB4 l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 2100 0 0 {name=l229 lab=VBP}
 C {lab_pin.sym} 1000 2070 0 0 {name=l230 lab=VDD}
 C {lab_pin.sym} 1000 2130 0 0 {name=l231 lab=BNN}
