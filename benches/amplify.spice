@@ -27,9 +27,11 @@ vsclk clk_src 0 dc {clock_dc} pulse({dvdd} 0 50n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk {rsrc}
 xclk clk ck1 ck1b ck1e ck1eb ck2 ck2b ck2e ck2eb lat ph1 ph2 ph2e dvdd 0 clockgen
 
-* the amplify state of the phases as the operating points' first guess: at ff_1p32V_m40C every
-* homotopy failed, and the transient fallback left the clock generator out of ph2
-.nodeset v(ck1)=0 v(ck1b)={dvdd} v(ck1e)=0 v(ck1eb)={dvdd} v(ck2)={dvdd} v(ck2b)=0 v(ck2e)={dvdd} v(ck2eb)=0
+* the state of the phases that CLK's dc level asks for, as the operating points' first guess: at
+* ff_1p32V_m40C every homotopy failed, and the transient fallback left the clock generator out of
+* its state
+.nodeset v(ck1)={clock_dc} v(ck1b)={dvdd-clock_dc} v(ck1e)={clock_dc} v(ck1eb)={dvdd-clock_dc}
++ v(ck2)={dvdd-clock_dc} v(ck2b)={clock_dc} v(ck2e)={dvdd-clock_dc} v(ck2eb)={clock_dc}
 
 * input held at the common mode
 vsin vin_src 0 {vcm}

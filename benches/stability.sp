@@ -1,32 +1,45 @@
 stability: amplify-phase loops of the stage, Tian's probes at the amplifier outputs and the CMFB node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
 .param rsrc=50 rtest=100
-.param clock_dc=0 hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
+.param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
 
 .include nextstage.spice
 .include amplify.spice
 
-* the settled CMFB node sits near VDD - 0.5 V at every corner; a start there settles it within a
-* few cycles
-.ic v(cmfb_x)={vdd-0.5} v(sump)=0.37 v(sumn)=0.37
+* start with the common-mode loop at its settled charge
+* The transient starts in ph1, where the summing nodes sit on VCMI. In ph2 they and the CMFB node
+* have no dc path, and at ss_1p32V_m40C that start had no operating point. Until 0.1 ns bench
+* switches hold CMFB at a copy of the replica node CMS and both outputs at VCM, which puts the
+* settled loop's voltage (VCM - CMS, as on C5 and C6) on C3 and C4; then they open for good. They
+* stand in for no block, and start_dc keeps them open in the operating point and the sweeps.
+vsstart start 0 dc {start_dc} pwl(0 {dvdd} 0.1n {dvdd} 0.2n 0)
+ecms cms_copy 0 xota.cms 0 1
+sstartc cmfb_x cms_copy start 0 swstart
+sstartp voutp vcm start 0 swstart
+sstartn voutn vcm start 0 swstart
+.model swstart sw vt={dvdd/2} vh=0.05 ron=10 roff=1e15
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* bias: eleven clocked cycles and most of a twelfth amplify phase, at the conversion decks'
-* tolerance, since it only sets the held values that the operating point then refines
+* bias: two clocked cycles and most of a third amplify phase from the settled start, at the
+* conversion decks' tolerance, since it only sets the held values that the operating point then
+* refines
 option reltol=1e-3
-tran 0.1n 1190n 0 1n
+tran 0.1n 290n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum_tran find sum_mean at=1186n
-meas tran hold_cmfb_tran find v(cmfb_x) at=1186n
+meas tran hold_sum_tran find sum_mean at=286n
+meas tran hold_cmfb_tran find v(cmfb_x) at=286n
 
-* the operating points start afresh: from the transient's last state ngspice found one at ss and
-* ff cold with the clock generator out of its amplify state
+* the operating points start afresh in ph2: from the transient's last state ngspice found one at
+* ss and ff cold with the clock generator out of its amplify state
 alterparam hold_sum = $&hold_sum_tran
 alterparam hold_cmfb = $&hold_cmfb_tran
 alterparam hold_ohm = 1
+alterparam clock_dc = 0
+alterparam start_dc = 0
 reset
 option reltol=1e-4
 op
