@@ -24,14 +24,14 @@ sstartn voutn vcm start 0 swstart
 .control
 set num_threads=1
 
-* bias: two clocked cycles and most of a third amplify phase from the settled start, at the
+* bias: five clocked cycles and most of a sixth amplify phase from the settled start, at the
 * conversion decks' tolerance, since it only sets the held values that the operating point then
 * refines
 option reltol=1e-3
-tran 0.1n 290n 0 1n
+tran 0.1n 590n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum_tran find sum_mean at=286n
-meas tran hold_cmfb_tran find v(cmfb_x) at=286n
+meas tran hold_sum_tran find sum_mean at=586n
+meas tran hold_cmfb_tran find v(cmfb_x) at=586n
 
 * the operating points start afresh in ph2: from the transient's last state ngspice found one at
 * ss and ff cold with the clock generator out of its amplify state
