@@ -3,34 +3,42 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 * about the amplify-phase bias and the sampling noise from kT/C on the summing node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
 .param rsrc=50 rtest=100
-.param clock_dc=0 hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
+.param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
 .param fstart=1e5 fstop=1e11 fcharge=1e6
 .csparam noise_start={fstart} noise_stop={fstop} charge_hz={fcharge} clock_high={dvdd}
 
 .include nextstage.spice
 .include amplify.spice
 
-* the settled CMFB node sits near VDD - 0.5 V at every corner; a start there settles it within a
-* few cycles
-.ic v(cmfb_x)={vdd-0.5} v(sump)=0.37 v(sumn)=0.37
+* start with the common-mode loop at its settled charge, as in the stability bench
+vsstart start 0 dc {start_dc} pwl(0 {dvdd} 0.1n {dvdd} 0.2n 0)
+ecms cms_copy 0 xota.cms 0 1
+sstartc cmfb_x cms_copy start 0 swstart
+sstartp voutp vcm start 0 swstart
+sstartn voutn vcm start 0 swstart
+.model swstart sw vt={dvdd/2} vh=0.05 ron=10 roff=1e15
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* bias: eleven clocked cycles and most of a twelfth amplify phase, at the conversion decks'
-* tolerance, since it only sets the held values that the operating point then refines
+* bias: five clocked cycles and most of a sixth amplify phase from the settled start, at the
+* conversion decks' tolerance, since it only sets the held values that the operating point then
+* refines
 option reltol=1e-3
-tran 0.1n 1190n 0 1n
+tran 0.1n 590n 0 1n
 let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum_tran find sum_mean at=1186n
-meas tran hold_cmfb_tran find v(cmfb_x) at=1186n
+meas tran hold_sum_tran find sum_mean at=586n
+meas tran hold_cmfb_tran find v(cmfb_x) at=586n
 
 * the operating points start afresh: from the transient's last state ngspice found one at ss and
 * ff cold with the clock generator out of its amplify state
 alterparam hold_sum = $&hold_sum_tran
 alterparam hold_cmfb = $&hold_cmfb_tran
 alterparam hold_ohm = 1
+alterparam clock_dc = 0
+alterparam start_dc = 0
 reset
 option reltol=1e-4
 op

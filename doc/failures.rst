@@ -356,4 +356,26 @@ Common-mode settling in test mode
    to 205 mV off after the first cycle. Test mode's offset reading at cycle 12 then still drifts
    by 0.4 to 0.7 mV (waveforms of testmode at tt_1p20V_27C and ss_1p08V_m40C, two samples each).
    A larger charge-transfer capacitor was tried and reverted, because stability found no operating
-   point at ff_1p32V_m40C with it. Not mended; the case stands in signoff/pending.
+   point at ff_1p32V_m40C with it. The conversion decks now start with the loop settled
+   (benches/settled_start.spice): until 0.1 ns, bench switches hold CMFB at the replica node CMS
+   and the outputs at VCM, which is the charge that C3 and C4 settle to. At tt_1p20V_27C the
+   output common mode then sits within 0.8 mV of its final value after the first conversion, and
+   the differential output drifts by less than 1 uV from the third.
+
+Cascode out of saturation at ss cold
+   The settled start did not mend the test-mode failure at ss_1p08V_m40C: sample 8 still read
+   every unit about 145 uV low (fitted gain 0.920) with the common mode settled. Its waveforms
+   showed a differential output still ringing at the end of amplify (204 uV in the last 9 ns,
+   against 1 to 4 uV in the other samples), so the reading with every unit at VCM and the unit
+   readings, which start amplify from different outputs, ended at different points of the ring.
+   The booster's gate-source voltage sets FOLDP, the second stage's sets GP, and there the folded
+   cascode had only 36 mV between them, so the cascode was in triode and the booster loop slow.
+   Boosters at 16/0.5 um with 24/1 um loads (twice the current) and cascodes at 0.5 um length
+   give it 95 mV in that sample and a faster booster loop, and all ten samples pass (worst fitted gain
+   0.987). Wider boosters (32 and 64 um) gave more headroom but cost loop gain and phase margin at
+   ff_1p32V_85C (66.3 dB and 62.8 deg at 32 um, a gain error of 0.17 % at 64 um).
+
+Amplify-phase operating point after the booster change
+   With the resized boosters the stability bench's first operating point at ff_1p32V_m40C came
+   out NaN. A 1 Tohm path on every node (rshunt, as in the conversion decks) mends it, and it
+   also gives the crossing ss_1p32V_m40C an operating point.
