@@ -6,7 +6,7 @@ ramp: whole stage converting after a supply ramp from zero, with no start values
 
 * supplies ramping from zero through their source impedances
 vsvdd vdd_src 0 pwl(0 0 100n 0 {100n + ramp_us*1u} {vdd})
-rvdd vdd_src vdd 0.1
+rvdd vdd_src vdd 1
 vsdvdd dvdd_src 0 pwl(0 0 100n 0 {100n + ramp_us*1u} {dvdd})
 rdvdd dvdd_src dvdd 0.1
 
