@@ -379,3 +379,10 @@ Amplify-phase operating point after the booster change
    With the resized boosters the stability bench's first operating point at ff_1p32V_m40C came
    out NaN. A 1 Tohm path on every node (rshunt, as in the conversion decks) mends it, and it
    also gives the crossing ss_1p32V_m40C an operating point.
+
+Step too small on VDD at ff
+   After the booster change, one test-mode mismatch sample at ff_1p32V_85C, the random inputs at
+   ff_1p32V_85C and the supply ramp at ff_1p32V_m40C stopped with a step too small on VDD about
+   1.9 ns after a clock edge. Without KLU the random run stopped at the same instant, and a
+   maximum integration order of 2 did not help. The 0.1 ohm source with VDD's 4.8 pF of
+   decoupling has a time constant of 0.5 ps; at 1 ohm all three runs finish with KLU.
