@@ -369,7 +369,7 @@ Cascode out of saturation at ss cold
    against 1 to 4 uV in the other samples), so the reading with every unit at VCM and the unit
    readings, which start amplify from different outputs, ended at different points of the ring.
    The booster's gate-source voltage sets FOLDP, the second stage's sets GP, and there the folded
-   cascode had only 36 mV between them, so the cascode was in triode and the booster loop slow.
+   cascode had only 35 mV between them, so the cascode was in triode and the booster loop slow.
    Boosters at 16/0.5 um with 24/1 um loads (twice the current) and cascodes at 0.5 um length
    give it 95 mV in that sample and a faster booster loop, and all ten samples pass (worst fitted gain
    0.987). Wider boosters (32 and 64 um) gave more headroom but cost loop gain and phase margin at

@@ -235,3 +235,67 @@ These lone ``signoff sim`` runs followed the sign-off run above; CI was not run 
      - five corners
      - phase margins 66.5 to 72.1 deg and common-mode 68.3 to 80.9 deg at four corners; no
        operating point at ff_1p32V_m40C.
+
+Runs of the booster change
+--------------------------
+
+Lone ``signoff sim`` runs and hand runs of ngspice on a run folder's own deck, on the schematic
+cells with the extracted array, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Bench
+     - Corner
+     - What it showed
+   * - testmode, no mismatch, typed start against settled start
+     - tt_1p20V_27C
+     - with the typed start the output common mode was 110 mV off after the first conversion
+       and 0.5 mV off after eleven; with the settled start 0.8 mV after the first, and the
+       differential output moved by less than 1 uV from the third. 150 and 140 s.
+   * - convert, settled start, no warm-up wait
+     - tt_1p20V_27C
+     - residue_error_lsb 0.0199, gain_error_pct -0.010, cm_first_mv 601.6; 265 s.
+   * - testmode, settled start, 10 samples
+     - ss_1p08V_m40C
+     - sample 8 still failed (fitted gain 0.920): every unit read 137 to 154 uV low, and its
+       differential output moved 204 uV in the last 9 ns of amplify, against 0.3 to 4.1 uV in
+       eight other samples and 36 uV in sample 2.
+   * - sample 8's deck by hand, booster variants
+     - ss_1p08V_m40C
+     - movement in the last 9 ns of amplify and GP - FOLDP: 192 uV and 35 mV as drawn; 49 uV
+       and 94 mV with 16/0.5 um boosters on 24/1 um loads; 19 uV and 139 mV at 32 um; 10 uV and
+       178 mV at 64 um; 20 uV and 95 mV at 16 um with 0.5 um cascodes; 9 uV at 32 um with 0.5 um
+       cascodes. Twice the load current alone did not help, and 24 um boosters on 36 um loads
+       rang again.
+   * - stability, 64 um boosters
+     - five corners
+     - at ff_1p32V_85C loop gain 55.4 dB and gain error 0.17 %; no operating point at
+       ff_1p32V_m40C.
+   * - stability, 32 um boosters
+     - ss_1p08V_m40C, ff_1p32V_85C
+     - ff_1p32V_85C 62.8 deg, 66.3 dB, against 66.1 deg and 74.5 dB as drawn; no operating
+       point at ff_1p32V_m40C.
+   * - stability, 16 um boosters and 0.5 um cascodes, rshunt
+     - five corners
+     - phase margins 76.5 to 80.5 deg, common-mode 81.0 to 86.2 deg, loop gain 70.5 to 80.4 dB,
+       gain error at most 0.030 %. The crossing ff_1p08V_85C gave 75.7 deg with the output common
+       mode 9.6 mV low; at ss_1p32V_m40C the operating point converged with it 10.2 mV high, so
+       the bench gave no figure.
+   * - stability and noise from the settled start, six cycles
+     - five corners; noise at its three
+     - stability at tt_1p20V_27C and ff_1p32V_m40C and noise at ff_1p32V_85C gave the figures of
+       the eleven-cycle runs within 0.01 deg and 0.01 uV; with three cycles the ff_1p32V_m40C
+       output common mode was 1.5 mV from settled (610.1 mV against 608.5 mV at eleven cycles
+       and 608.9 mV at six) and over the bench's 10 mV. Noise 147.6 to 168.8 uV at its three corners.
+   * - testmode, resized boosters, 10 samples
+     - ss_1p08V_m40C, ff_1p32V_85C
+     - at ss_1p08V_m40C all passed (fitted gains 0.987 to 1.000, agreement at most 0.0010 LSB;
+       sample 8 now moves 26 uV in the last 9 ns). At ff_1p32V_85C sample 4 stopped with a step
+       too small on VDD until the supply's source was 1 ohm; then all passed (fitted gains 0.989
+       to 0.994, agreement at most 0.00089 LSB).
+   * - convert and aperture, resized boosters
+     - ss_1p08V_m40C, ff_1p32V_m40C, ff_1p32V_85C
+     - residue_error_lsb 0.030, 0.027 and 0.052; held_vs_output_lsb 0.0052, 0.0135 and 0.0111;
+       aperture range_margin_mv 26.05 at ff_1p32V_85C, as before.
