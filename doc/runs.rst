@@ -138,6 +138,67 @@ own, while the design changed; the figures are those of that run, not of the sig
 Records
 -------
 
+Records after the booster change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These ran on 2026-12-22 with the resized boosters and cascodes, the settled starts and VDD's 1 ohm
+source (commit f1c3671), on the extracted array and the schematic cells, with two or three runs
+in parallel. Failures are recorded as they came.
+
+``make random-corners`` (run as one ``signoff sim`` of random at the corners): every corner met
+both random rows. ff_1p32V_85C ran first with VDD's 0.1 ohm source and stopped with a step too
+small on VDD at 2.002 us; with 1 ohm it ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output error (LSB)
+     - Residue error (LSB)
+     - Gain error (%)
+     - Power (mW)
+   * - tt_1p20V_27C
+     - 0
+     - 0.039
+     - -0.016
+     - 1.94
+   * - ss_1p08V_m40C
+     - 0
+     - 0.028
+     - 0.002
+     - 0.97
+   * - ss_1p08V_85C
+     - 0
+     - 0.054
+     - -0.015
+     - 1.59
+   * - ff_1p32V_m40C
+     - 0
+     - 0.037
+     - -0.026
+     - 2.28
+   * - ff_1p32V_85C
+     - 1
+     - 0.073
+     - -0.104
+     - 3.44
+
+``make ramp``: at every corner the output error was 1 LSB, from the -499 mV level as in convert,
+and the residue error 0.019 (tt), 0.033 (ss_1p08V_m40C), 0.039 (ss_1p08V_85C), 0.031
+(ff_1p32V_m40C) and 0.046 LSB (ff_1p32V_85C). ff_1p32V_m40C first stopped with a step too small
+on VDD at 2.302 us with the 0.1 ohm source.
+
+``make mismatch-extremes``, test mode only: all ten samples passed at both corners, fitted gains
+0.987 to 1.000 at ss_1p08V_m40C and 0.989 to 0.994 at ff_1p32V_85C, agreement at most 0.0010
+LSB. The array's mismatch run was not repeated, because the array did not change.
+
+``make crossings``, stability only: ff_1p08V_85C gave 75.7 and 82.1 deg with the output common
+mode 9.6 mV low; at ss_1p32V_m40C the operating point now converges, but the common mode sits
+10.2 mV high and the bench gives no figure. The other benches of the target were not rerun.
+
+Records before the booster change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The make targets below ran on 2026-12-22 after the sign-off run, on the same commit's design,
 with two to four runs a target in parallel. Their figures are from the extracted array and the
 schematic cells, as in the sign-off run. Failures are recorded as they came.
