@@ -242,12 +242,15 @@ below was repaired at its cause, and the last column names the run that now cove
      - The stage has 4.8 pF of cap_cmim decoupling on VDD and on DVDD, so a clock edge no
        longer draws its charge through the supply's source resistance alone, and every conversion
        deck keeps steps of at most 1 ns at reltol 1e-3, since 2 ns or 1e-2 stopped on VDD at a
-       clock edge. The failing deck itself was not kept, so it was not rerun. One test-mode
-       mismatch sample at ff_1p32V_85C still stopped on VDD (make mismatch-extremes), which
-       stands in signoff/pending.
+       clock edge. The failing deck itself was not kept, so it was not rerun. Test-mode,
+       random-input and ramp runs at ff still stopped on VDD about 1.9 ns after a clock edge,
+       with or without KLU, while VDD's source was 0.1 ohm (a 0.5 ps time constant with the
+       decoupling); at 1 ohm they run. Every conversion deck starts with the common-mode loop
+       settled, so no deck depends on a typed start value.
      - random: 24 seeded random inputs, half within 0.3 mV of a threshold, common mode 0.57 to
-       0.63 V, six mid-scale cycles first, at tt in CI (rows random_function and
-       random_residue_error) and at every corner by ``make random-corners``.
+       0.63 V, two mid-scale cycles first, at tt in CI (rows random_function and
+       random_residue_error) and at every corner by ``make random-corners``; test mode at
+       ss_1p08V_m40C and ff_1p32V_85C by ``make mismatch-extremes`` (doc/runs.rst).
    * - 18
      - CI took 12,100 CPU-seconds, over 100 minutes on a 2-core machine before the extracted
        array and the random-input run.
