@@ -303,8 +303,9 @@ runs of its own.
        corner the mean error was 16.0 mV and the worst 23.4 mV; 14 passed the 18 mV budget.
      - breaks the sub-ADC budget at the slow cold corner for inputs off 0.6 V common mode;
        estimated to fail the 25 mV row in a larger mismatch run
-     - Not made yet. A resize (64/0.5 um pairs, 16/1 um tails) left 11.7 mV, so every pair
-       needs a fixed gate common mode, for example a switched-capacitor level shift. Listed in
+     - Not made. A resize (64/0.5 um pairs, 16/1 um tails) left 11.7 mV, so every pair
+       needs a fixed gate common mode. A switched-capacitor input, the third attempt, held the
+       thresholds to 2.5 mV at 0.57 to 0.63 V but did not land (below). Listed in
        signoff/pending.
      - none yet; the subadc bench runs at 0.6 V common mode only. The random-input run converts
        inputs at 0.57 to 0.63 V common mode (tt in CI, every corner by ``make random-corners``),
@@ -318,3 +319,49 @@ its range. It noted that the input devices are in deep triode at the ends of the
 saturation as the description said, with no effect on the decision. It did not check the
 stage-level aperture with the array, metastability, noise, the bias block's own mismatch or the
 ladder's kickback.
+
+Review of the switched-capacitor comparator
+-------------------------------------------
+
+The third attempt at the comparator's input common mode, a switched-capacitor input on the
+stage's phases (doc/failures.rst), went to one reviewer who had only the specification and the
+changed design, and who worked cases by hand and with short ngspice runs of its own. The change
+did not land, for the first finding below and for its bench's CPU time, so no run of the project
+covers these cases; they are recorded for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+   * - 22
+     - At ss_1p08V_m40C the gate reset, a small transmission gate of about 87 kohm at mid-rail,
+       does not clear the previous sample within ph2 (a time constant of about 28 ns): with the
+       input on a threshold, the outer comparators' gates differed by 8.6 and 8.4 mV after a
+       full-scale sample of the other sign, against 1.6 and 1.8 mV after the same input. The
+       subadc bench steps each input one threshold at a time and so cannot see it.
+     - breaks the redundancy budget (18 + 5.5 + 8 mV against 31.25 mV)
+     - not landed; closing the reset about 0.7 ns after PH2 rises removed it in the reviewer's
+       deck, and a reset strong at mid-rail is the other option
+   * - 23
+     - LAT rose 22 to 51 ps before PH1E fell in the clocks bench, and with the input capacitors
+       the latch kicks VIN by 2.6 to 13.6 mV within 100 ps of LAT, so the array may sample part
+       of the kick. Not shown to fail: convert and aperture were not run by the reviewer.
+     - risk to the residue
+     - not landed
+   * - 24
+     - Each input bootstrap also drove fourteen 3 um comparator switches, a load that the
+       switches bench does not have: the unit input switch rose from 267 to 319 ohm at
+       ss_1p08V_m40C (limit 480 ohm).
+     - row input_switch ran without the real load
+     - not landed
+
+The reviewer found no fault in the order of the phases, the ladder taps' recovery (within
+0.43 mV at ss_1p08V_m40C and 0.53 mV at ff_1p32V_85C when PH2 falls), the input pair's headroom
+at seven corners, metastability (0.14 ns regeneration time constant), the input capacitors' size
+and noise, or the wiring. It did not run the threshold search with mismatch, aperture, convert,
+random or power.
+

@@ -386,3 +386,18 @@ Step too small on VDD at ff
    1.9 ns after a clock edge. Without KLU the random run stopped at the same instant, and a
    maximum integration order of 2 did not help. The 0.1 ohm source with VDD's 4.8 pF of
    decoupling has a time constant of 0.5 ps; at 1 ohm all three runs finish with KLU.
+
+Comparator common mode, third attempt: switched-capacitor input (not landed)
+   Each comparator sampled through 13 um cap_cmim input capacitors: the plates sat on the taps in
+   ph2 while the gates were reset to VCM, the reset opened on ph2e, and the plates followed VIN in
+   ph1 through NMOS switches on the stage's input bootstraps, so one pair saw every input at the
+   same gate level. At ss_1p08V_m40C the thresholds were the same at 0.57, 0.60 and 0.63 V input
+   common mode (2.5 mV without mismatch, against 14.5 mV at 0.57 V as drawn), and five mismatch
+   samples stayed within 9.5 mV; aperture gave 28.9 and 28.8 mV and convert at tt met its rows.
+   It was not landed for two reasons. Its subadc bench took 580 to 790 s a run instead of about
+   50 s, because the comparators need the clock generator's full cycle and reltol 1e-4, so the
+   30 runs of subadc_budget would have taken CI far past its time. Its review found that at
+   ss_1p08V_m40C the gate reset, a small transmission gate nearly off at mid-rail (about 87 kohm),
+   leaves the previous sample on the gates: after a full-scale sample the outer comparators'
+   thresholds moved by about 8 mV, more than the redundancy has left. Its runs are recorded in
+   doc/runs.rst.

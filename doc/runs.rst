@@ -360,3 +360,46 @@ cells with the extracted array, in the order they were made.
      - ss_1p08V_m40C, ff_1p32V_m40C, ff_1p32V_85C
      - residue_error_lsb 0.030, 0.027 and 0.052; held_vs_output_lsb 0.0052, 0.0135 and 0.0111;
        aperture range_margin_mv 26.05 at ff_1p32V_85C, as before.
+
+Runs of the switched-capacitor comparator (not landed)
+------------------------------------------------------
+
+Lone ``signoff sim`` runs of the third attempt at the comparator common mode, in a work tree of
+its own; the design did not land (doc/failures.rst). Schematic cells, with the extracted array in
+convert and aperture. CPU seconds from ``time``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Bench
+     - Corner
+     - What it showed
+   * - subadc as drawn, input common mode 0.57 V
+     - ss_1p08V_m40C
+     - threshold error 14.5 mV (comparators 1 and 14 at -420.75 and 419.75 mV); 47 s.
+   * - subadc, no mismatch, input common mode 0.57, 0.60 and 0.63 V
+     - ss_1p08V_m40C
+     - 2.5 mV at all three, comparators 1 and 14 at -404.75 and 403.75 mV at all three;
+       decision 0.917 to 0.931 ns; 639 to 789 s a run.
+   * - subadc, no mismatch
+     - tt_1p20V_27C
+     - 1.5 mV, decision 0.636 ns; 640 s.
+   * - subadc, mismatch
+     - ss_1p08V_m40C (3 samples), ff_1p32V_85C (2 samples)
+     - 5.5 to 7.5 mV and 7.5 to 9.5 mV; decision up to 1.139 ns; 2,191 and 1,464 s.
+   * - aperture, transmission-gate input switches
+     - ss_1p08V_m40C
+     - range_margin_mv 21.75, against 25.75; the plates lagged VIN by about 0.5 ns.
+   * - aperture, bootstrapped input switches
+     - ss_1p08V_m40C, ff_1p32V_85C
+     - range_margin_mv 28.90 and 28.80.
+   * - convert, clocks
+     - tt_1p20V_27C
+     - all rows met: residue_error_lsb 0.0149, held_vs_output_lsb 0.0082; ph2e lead 0.977 ns,
+       gap 1.352 ns, next-stage release 0.548 ns.
+   * - review's own decks (copies of subadc with other input histories)
+     - ss_1p08V_m40C, ff_1p32V_85C
+     - at ss_1p08V_m40C the gate difference at the latch edge with the input on a threshold was
+       -8.60 mV after a +0.5 V sample against -1.6 mV after the same input (comparator 1), and
+       +8.41 against +1.81 mV (comparator 14); no history effect at ff_1p32V_85C.
