@@ -19,7 +19,7 @@ vsinn vinn_src 0 sin({vcm} -0.25 {fin} {warm} 0 {phase})
 
 .include settled_start.spice
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu abstol=1e-10
 
 .control
 set num_threads=1

@@ -83,7 +83,9 @@ vsinn vinn_src 0 pwl(0 0.599800
 
 .include settled_start.spice
 
-.options method=gear reltol=1e-3 klu
+* abstol 1e-10: at the default 1e-12 runs at ff_1p32V_m40C and ss_1p08V_m40C stopped with a step
+* too small on VDD in the gap after ph2, while the open amplifier's booster nodes slew
+.options method=gear reltol=1e-3 klu abstol=1e-10
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ HEAD = """random: whole stage, conversions of seeded random inputs into the next
 TAIL = """
 .include settled_start.spice
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu abstol=1e-10
 
 .control
 set num_threads=1

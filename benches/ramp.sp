@@ -38,7 +38,7 @@ vsinn vinn_src 0 pwl(0 0.6000
 + 760n 0.3505 762n 0.8495
 + 860n 0.8495 862n 0.6000 900n 0.6000) r=0
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu abstol=1e-10
 
 .control
 set num_threads=1

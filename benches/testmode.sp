@@ -56,7 +56,7 @@ rtdn8 tdn8_src tdn8 {rtest}
 
 * reltol 1e-3 read one sample's unit errors within about 1 uV of a run at 1e-4 (agreement
 * 0.00044 against 0.00031 LSB), far inside the row's 0.39 mV at the output
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu abstol=1e-10
 
 .control
 set num_threads=1
