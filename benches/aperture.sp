@@ -19,7 +19,9 @@ vsinn vinn_src 0 sin({vcm} -0.25 {fin} {warm} 0 {phase})
 
 .include settled_start.spice
 
-.options method=gear reltol=1e-3 klu abstol=1e-10
+* abstol 1e-9: at 1e-10, as in convert, the run at ss_1p08V_m40C stopped with a step too small on
+* VDD at 503 ns
+.options method=gear reltol=1e-3 klu abstol=1e-9
 
 .control
 set num_threads=1

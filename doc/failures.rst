@@ -385,7 +385,12 @@ Step too small on VDD at ff
    ff_1p32V_85C and the supply ramp at ff_1p32V_m40C stopped with a step too small on VDD about
    1.9 ns after a clock edge. Without KLU the random run stopped at the same instant, and a
    maximum integration order of 2 did not help. The 0.1 ohm source with VDD's 4.8 pF of
-   decoupling has a time constant of 0.5 ps; at 1 ohm all three runs finish with KLU.
+   decoupling has a time constant of 0.5 ps; at 1 ohm all three runs finish with KLU. The next
+   clean-clone CI still stopped twice in the same way, convert at ff_1p32V_m40C at 601.9 ns and
+   aperture at ss_1p08V_m40C at 302.8 ns, both in the gap after ph2 while the open amplifier's
+   booster nodes slewed. Both runs, cut short just past those instants, finished with abstol at
+   1e-10 in place of 1e-12 and also with the trapezoidal method; the conversion decks now use
+   abstol 1e-10, far below the switched charges.
 
 Comparator common mode, third attempt: switched-capacitor input (not landed)
    Each comparator sampled through 13 um cap_cmim input capacitors: the plates sat on the taps in
