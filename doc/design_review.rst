@@ -255,13 +255,14 @@ below was repaired at its cause, and the last column names the run that now cove
      - CI took 12,100 CPU-seconds, over 100 minutes on a 2-core machine before the extracted
        array and the random-input run.
      - submissions may stop landing
-     - Conversion decks start the CMFB node near its settled value and settle it in four more
-       warm-up conversions of one run instead of a ten-cycle settling run, use KLU, and test
-       mode runs at reltol 1e-3 (the unit errors of one sample moved by about 1 uV against
-       1e-4). The comparator has 21 transistors instead of 39. Start-up takes 100 ns steps on
-       its slow ramp, and stability and noise set their holds from eight cycles at reltol 1e-3.
-       No row lost a corner, sample or input. The clean-clone run took 7,686 CPU seconds, 186 s
-       over the 7,500 aimed at, which stands in signoff/pending.
+     - Every conversion, stability and noise deck starts with the common-mode loop at its
+       settled charge (bench switches that hold CMFB at the replica node and the outputs at VCM
+       until 0.1 ns), so test mode waits two conversions instead of ten and stability and noise
+       run six cycles instead of eleven. The decks use KLU, and test mode runs at reltol 1e-3
+       (the unit errors of one sample moved by about 1 uV against 1e-4). The comparator has 21
+       transistors instead of 39, and start-up takes 100 ns steps on its slow ramp. No row lost
+       a corner, sample or input. The last clean-clone run used 5,848 CPU seconds in all
+       (5,835 in its benches), against 7,686 in the run before.
      - CPU seconds of each bench in the last sign-off run, in doc/runs.rst.
    * - 19
      - residue_error, dnl and testmode are specified with the extracted array, and the README

@@ -390,7 +390,10 @@ Step too small on VDD at ff
    aperture at ss_1p08V_m40C at 302.8 ns, both in the gap after ph2 while the open amplifier's
    booster nodes slewed. Both runs, cut short just past those instants, finished with abstol at
    1e-10 in place of 1e-12 and also with the trapezoidal method; the conversion decks now use
-   abstol 1e-10, far below the switched charges.
+   abstol 1e-10, far below the switched charges. The CI run after that stopped aperture at
+   ss_1p08V_m40C at 503 ns instead. With abstol at 1e-9 both aperture corners ran and gave the
+   figures of the earlier runs (28.56 and 26.05 mV). The trapezoidal method also ran them but gave
+   28.31 mV at ff_1p32V_85C, one decision of the 4.8 mV search step away, so the deck keeps Gear.
 
 Comparator common mode, third attempt: switched-capacitor input (not landed)
    Each comparator sampled through 13 um cap_cmim input capacitors: the plates sat on the taps in

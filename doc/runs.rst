@@ -10,26 +10,30 @@ comes from a model, because the error model is not built yet.
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of the last bench and design change, with an empty HOME and
-CI=true, on 2026-12-22, on a machine with 8 cores. ``make test`` passed its 79 tests, and
+``bash .ci/run`` in a fresh clone of commit 698e6fd, with an empty HOME and CI=true, on
+2026-12-22, on a machine with 8 cores and no other runs. ``make test`` passed its 79 tests, and
 ``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS match, the
 ratio row met (0.00434 to 0.00528 %) and the planted layout fault caught.
 ``signoff run signoff/stage.toml`` ended in SIGNOFF OPEN: 31 of its 37 rows met, and the six
 that failed are the error model's and the sequencer's, which are not built and stand in
-signoff/pending; the planted unit-logic fault failed function_typ as it must. ``.ci/run`` took
-24 minutes and exited 0. The README's tables hold its figures. The commits after that run
-change documents, the rows of signoff/pending without a colon (which signoff does not judge),
-the make targets' sweeps (the Makefile's mismatch-extremes target and sweeps/records.toml),
-which CI does not run, and one rename in emmer/conversions.py (one edge-finding helper for
-rising and falling edges), after which ``make test`` passed and the post script gave the same
-figures on the random run's raw file at tt.
+signoff/pending; the planted unit-logic fault failed random_function (96 LSB) as it must.
+``.ci/run`` took 15.8 minutes and exited 0. The README's tables hold its figures. The commits
+after it change only documents and the rows of signoff/pending without a colon, which signoff
+does not judge.
+
+Two earlier clean-clone runs of this session failed. The first (commit a916364) stopped convert
+at ff_1p32V_m40C and aperture at ss_1p08V_m40C with a step too small on VDD; the second (commit
+f426347, abstol 1e-10 in the conversion decks) stopped aperture at ss_1p08V_m40C in the same
+way. doc/failures.rst has the cause and the fix.
 
 CPU time
 --------
 
 Each figure is the span from a run folder's run.sp to its last log, summed over the folders of
 the sign-off run above by ``python3 scripts/cpu_seconds.py``; eight single-threaded ngspice runs
-shared the machine, so a lone run is somewhat faster.
+shared the machine, so a lone run is somewhat faster. The whole ``.ci/run``, builds and tests
+included, used 5,848 CPU seconds (user and system time from ``time``), about 49 minutes on a
+2-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -37,50 +41,63 @@ shared the machine, so a lone run is somewhat faster.
    * - Bench
      - Runs
      - CPU seconds
+     - In the run before
    * - convert
      - 5 corners
+     - 1550
      - 1982
-   * - testmode
-     - 10 samples
-     - 1823
    * - subadc
      - 30 (10 samples at three corners)
+     - 1547
      - 1537
-   * - stability
-     - 5 corners
-     - 625
+   * - testmode
+     - 10 samples
+     - 975
+     - 1823
    * - aperture
      - 2 corners
+     - 373
      - 375
-   * - noise
-     - 3 corners at 85 C
-     - 369
+   * - clocks
+     - 5 corners
+     - 302
+     - 99
    * - startup
      - 10 (two ramps at five corners)
+     - 241
      - 267
    * - random
      - 1 (tt)
+     - 232
      - 245
-   * - clocks
+   * - stability
      - 5 corners
-     - 99
+     - 216
+     - 625
+   * - noise
+     - 3 corners at 85 C
+     - 155
+     - 369
    * - switches
      - 5 corners
+     - 31
      - 32
    * - array (stage, 10 samples, and signoff/array.toml, 3 corners)
      - 13
+     - 5
      - 8
-   * - planted fault unit3_references_swapped (convert at tt)
+   * - planted fault unit3_references_swapped (random at tt; convert before)
      - 1
+     - 206
      - 324
    * - total
      -
+     - 5835
      - 7686
 
-The first cut's CI took about 12,100 CPU seconds. This one takes 7,686, or about 64 minutes on
-a 2-core machine, inside the 120-minute limit but 186 s over the 7,500 s aimed at; the extracted
-array, its DRC, LVS and extraction and the random-input run are included. The remaining levers
-are named in signoff/pending.
+The settled start of the common-mode loop cut test mode's wait and the stability and noise
+transients, and the clocks bench grew with the stage's own loads. No row lost a corner, sample or
+input.
 
 Runs while designing
 --------------------
@@ -199,7 +216,7 @@ mode 9.6 mV low; at ss_1p32V_m40C the operating point now converges, but the com
 Records before the booster change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The make targets below ran on 2026-12-22 after the sign-off run, on the same commit's design,
+The make targets below ran on 2026-12-22 after the previous sign-off run, on that commit's design,
 with two to four runs a target in parallel. Their figures are from the extracted array and the
 schematic cells, as in the sign-off run. Failures are recorded as they came.
 
@@ -266,10 +283,11 @@ with a step too small on VDD at 802 ns. The other 18 runs agreed within 0.0030 L
 gains of 0.986 to 0.997. The sub-ADC's samples at these corners run in CI (row subadc_budget).
 
 
-Runs after the sign-off run
----------------------------
+Runs after the previous sign-off run
+------------------------------------
 
-These lone ``signoff sim`` runs followed the sign-off run above; CI was not run again after them.
+These lone ``signoff sim`` runs followed the previous sign-off run (7,686 CPU seconds), before the
+booster change.
 
 .. list-table::
    :header-rows: 1

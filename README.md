@@ -41,57 +41,56 @@ ss_1p08V_m40C and ff_1p32V_85C.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | 10-bit output error, stage and ideal back end, typical | 1 LSB | 1 LSB | tt_1p20V_27C | met (see below) |
-| 10-bit output error, every corner | 1 LSB | 1 LSB | tt_1p20V_27C | met (see below) |
-| residue error at the end of amplify, input-referred, extracted array | 0.5 LSB | 0.046 LSB | ff_1p32V_85C | met |
-| differential loop phase margin | 55 deg | 66.1 deg | ff_1p32V_85C | met |
-| common-mode loop phase margin | 55 deg | 78.0 deg | ff_1p32V_85C | met |
+| 10-bit output error, every corner | 1 LSB | 1 LSB | ss_1p08V_85C | met (see below) |
+| residue error at the end of amplify, input-referred, extracted array | 0.5 LSB | 0.052 LSB | ff_1p32V_85C | met |
+| differential loop phase margin | 55 deg | 76.5 deg | ff_1p32V_85C | met |
+| common-mode loop phase margin | 55 deg | 81.0 deg | ff_1p32V_85C | met |
 | stage-induced DNL, step errors of the extracted array | 0.5 LSB | 0.219 LSB | tt, sample 3 | met |
 | sub-ADC threshold error | 25 mV | 12.5 mV | tt, sample 2 | met |
-| input-referred noise at 85 C (.noise estimate plus kT/C of the extracted array) | 200 uV | 168.1 uV | ff_1p32V_85C | met |
-| power while converting | 4 mW | 1.90 mW | tt_1p20V_27C | met |
-| test-mode unit errors against the extracted array's capacitances | 0.05 LSB | 0.0006 LSB | tt, sample 1 | met |
+| input-referred noise at 85 C (.noise estimate plus kT/C of the extracted array) | 200 uV | 168.8 uV | ff_1p32V_85C | met |
+| power while converting | 4 mW | 1.94 mW | tt_1p20V_27C | met |
+| test-mode unit errors against the extracted array's capacitances | 0.05 LSB | 0.0009 LSB | tt, sample 2 | met |
 | bias start-up after a 1 us or 100 us supply ramp, loaded by the whole stage | 5 us | 2.59 us | ss_1p08V_m40C, 1 us | met |
 | error model against the transistors | 0.25 LSB | | | not built |
 | sequencer bench, reset test, slack and routing | | | | not built |
 
 The output error of 1 LSB comes from the input at -499 mV, 0.02 LSB of the 10-bit scale from a
 code boundary: an output offset of 0.2 mV, 0.025 LSB at the input, moves it across. The residue
-error row removes the common offset, and its worst is 0.046 LSB.
+error row removes the common offset, and its worst is 0.052 LSB.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| residue error, design margin | 0.35 LSB | 0.046 LSB | ff_1p32V_85C | met |
-| noise, design margin | 180 uV | 168.1 uV | ff_1p32V_85C | met |
-| differential and common-mode phase margins, design margin | 60 deg | 66.1 deg | ff_1p32V_85C | met |
+| residue error, design margin | 0.35 LSB | 0.052 LSB | ff_1p32V_85C | met |
+| noise, design margin | 180 uV | 168.8 uV | ff_1p32V_85C | met |
+| differential and common-mode phase margins, design margin | 60 deg | 76.5 deg | ff_1p32V_85C | met |
 | aperture margin, near-Nyquist sine | 25.75 mV | 26.05 mV | ff_1p32V_85C | met |
-| held residue against the output before the next stage samples | 0.05 LSB | 0.015 LSB | ff_1p32V_m40C | met |
+| held residue against the output before the next stage samples | 0.05 LSB | 0.014 LSB | ff_1p32V_m40C | met |
 | DAC release after the next stage's input switch is off | 0.1 ns | 0.32 ns | ff_1p32V_85C | met |
 | sub-ADC threshold error over 10 samples at three corners | 18 mV | 13.5 mV | ff_1p32V_85C, sample 2 | met |
 | output error over 24 seeded random inputs | 1 LSB | 0 LSB | tt_1p20V_27C | met |
-| residue error over the seeded random inputs | 0.5 LSB | 0.037 LSB | tt_1p20V_27C | met |
-| fitted test-mode gain | 0.95 to 1.05 | 0.989 | tt, sample 5 | met |
+| residue error over the seeded random inputs | 0.5 LSB | 0.039 LSB | tt_1p20V_27C | met |
+| fitted test-mode gain | 0.95 to 1.05 | 0.988 | tt, sample 2 | met |
 | input switch on-resistance | 480 ohm | 315 ohm | ss_1p08V_85C | met |
 | reference and common-mode switch on-resistance | 3200 ohm | 1610 ohm | ss_1p08V_m40C | met |
 | feedback switch on-resistance | 3000 ohm | 794 ohm | ss_1p08V_m40C | met |
 | top-plate switch on-resistance | 200 ohm | 183 ohm | ss_1p08V_m40C | met |
 | bootstrap gate oxide over DVDD | 1.01 | 1.008 | ss_1p08V_m40C | met |
-| ph2e ahead of ph2 | 0.5 ns | 0.81 ns | ff_1p32V_85C | met |
-| non-overlap of ph1 and ph2 | 1 ns | 1.18 ns | ff_1p32V_m40C | met |
-| next stage's PH2 ahead of the DAC release | 0.3 ns | 0.51 ns | ff_1p32V_85C | met |
+| ph2e ahead of ph2 | 0.5 ns | 0.80 ns | ff_1p32V_85C | met |
+| non-overlap of ph1 and ph2 | 1 ns | 1.17 ns | ff_1p32V_m40C | met |
+| next stage's PH2 ahead of the DAC release | 0.3 ns | 0.44 ns | ff_1p32V_85C | met |
 | largest unit-to-feedback ratio error of the extracted array, no mismatch (signoff/array.toml) | 0.15 % | 0.005 % | ff_1p32V_85C | met |
 
 The aperture margin is met by 0.3 mV at ff_1p32V_85C, and the bench locates the code change
-only to half of its 4.8 mV step, so it is not a closed margin. The drawn array passes DRC and
-LVS with zero errors (SIGNOFF PASS for signoff/array.toml), and its planted layout fault was
-caught. The three clock rows above come from that run's clocks bench, which loaded the phases with
-typed capacitors; the bench now loads them with the stage's own cells, and its lone schematic runs
-at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_85C (doc/runs.rst) met all three, but the sign-off run
-has not been repeated with it. The planted unit-logic fault is now judged by random_function
-instead of function_typ, also not yet in a sign-off run. The stage's verdict is SIGNOFF OPEN: what failed is the error model and the sequencer,
-which are not built, and stands in signoff/pending with the other open items. doc/runs.rst
-records the CPU time of each bench and the longer runs of the make targets.
+only to half of its 4.8 mV step, so it is not a closed margin; the bootstrap's oxide row is met
+by 0.2 % and the top-plate switch by 9 %, and neither is a closed margin either. The drawn array
+passes DRC and LVS with zero errors (SIGNOFF PASS for signoff/array.toml), and its planted layout
+fault was caught. The clocks bench loads every phase with the stage's own cells, and the planted
+unit-logic fault was caught by random_function (96 LSB). The stage's verdict is SIGNOFF OPEN: what
+failed is the error model and the sequencer, which are not built, and stands in signoff/pending
+with the other open items. The whole CI took 5,848 CPU seconds (doc/runs.rst records each
+bench's share and the longer runs of the make targets).
 
 ## Ports
 
