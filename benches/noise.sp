@@ -10,14 +10,6 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 .include nextstage.spice
 .include amplify.spice
 
-* start with the common-mode loop at its settled charge, as in the stability bench
-vsstart start 0 dc {start_dc} pwl(0 {dvdd} 0.1n {dvdd} 0.2n 0)
-ecms cms_copy 0 xota.cms 0 1
-sstartc cmfb_x cms_copy start 0 swstart
-sstartp voutp vcm start 0 swstart
-sstartn voutn vcm start 0 swstart
-.model swstart sw vt={dvdd/2} vh=0.05 ron=10 roff=1e15
-
 .options method=gear reltol=1e-4
 
 .control

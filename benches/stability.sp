@@ -6,19 +6,6 @@ stability: amplify-phase loops of the stage, Tian's probes at the amplifier outp
 .include nextstage.spice
 .include amplify.spice
 
-* start with the common-mode loop at its settled charge
-* The transient starts in ph1, where the summing nodes sit on VCMI. In ph2 they and the CMFB node
-* have no dc path, and at ss_1p32V_m40C that start had no operating point. Until 0.1 ns bench
-* switches hold CMFB at a copy of the replica node CMS and both outputs at VCM, which puts the
-* settled loop's voltage (VCM - CMS, as on C5 and C6) on C3 and C4; then they open for good. They
-* stand in for no block, and start_dc keeps them open in the operating point and the sweeps.
-vsstart start 0 dc {start_dc} pwl(0 {dvdd} 0.1n {dvdd} 0.2n 0)
-ecms cms_copy 0 xota.cms 0 1
-sstartc cmfb_x cms_copy start 0 swstart
-sstartp voutp vcm start 0 swstart
-sstartn voutn vcm start 0 swstart
-.model swstart sw vt={dvdd/2} vh=0.05 ron=10 roff=1e15
-
 .options method=gear reltol=1e-4
 
 .control
