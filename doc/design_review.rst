@@ -261,8 +261,8 @@ below was repaired at its cause, and the last column names the run that now cove
        run six cycles instead of eleven. The decks use KLU, and test mode runs at reltol 1e-3
        (the unit errors of one sample moved by about 1 uV against 1e-4). The comparator has 21
        transistors instead of 39, and start-up takes 100 ns steps on its slow ramp. No row lost
-       a corner, sample or input. The last clean-clone run used 5,848 CPU seconds in all
-       (5,835 in its benches), against 7,686 in the run before.
+       a corner, sample or input. The last clean-clone run used 5,488 CPU seconds in all
+       (5,472 in its benches), against 7,686 in the previous session's.
      - CPU seconds of each bench in the last sign-off run, in doc/runs.rst.
    * - 19
      - residue_error, dnl and testmode are specified with the extracted array, and the README

@@ -10,16 +10,17 @@ comes from a model, because the error model is not built yet.
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit 698e6fd, with an empty HOME and CI=true, on
+``bash .ci/run`` in a fresh clone of commit 69b6a38, with an empty HOME and CI=true, on
 2026-12-22, on a machine with 8 cores and no other runs. ``make test`` passed its 79 tests, and
 ``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS match, the
 ratio row met (0.00434 to 0.00528 %) and the planted layout fault caught.
 ``signoff run signoff/stage.toml`` ended in SIGNOFF OPEN: 31 of its 37 rows met, and the six
 that failed are the error model's and the sequencer's, which are not built and stand in
 signoff/pending; the planted unit-logic fault failed random_function (96 LSB) as it must.
-``.ci/run`` took 15.8 minutes and exited 0. The README's tables hold its figures. The commits
-after it change only documents and the rows of signoff/pending without a colon, which signoff
-does not judge.
+``.ci/run`` took 15.3 minutes and exited 0. The README's tables hold its figures, which are the
+same to the last printed digit as those of the run of commit 698e6fd before it (15.8 minutes,
+5,848 CPU seconds); between the two the stability and noise decks took their settled start from
+the shared amplify.spice instead of a copy each. The commits after it change only documents.
 
 Two earlier clean-clone runs of this session failed. The first (commit a916364) stopped convert
 at ff_1p32V_m40C and aperture at ss_1p08V_m40C with a step too small on VDD; the second (commit
@@ -32,7 +33,7 @@ CPU time
 Each figure is the span from a run folder's run.sp to its last log, summed over the folders of
 the sign-off run above by ``python3 scripts/cpu_seconds.py``; eight single-threaded ngspice runs
 shared the machine, so a lone run is somewhat faster. The whole ``.ci/run``, builds and tests
-included, used 5,848 CPU seconds (user and system time from ``time``), about 49 minutes on a
+included, used 5,488 CPU seconds (user and system time from ``time``), about 46 minutes on a
 2-core machine.
 
 .. list-table::
@@ -44,43 +45,43 @@ included, used 5,848 CPU seconds (user and system time from ``time``), about 49 
      - In the run before
    * - convert
      - 5 corners
-     - 1550
+     - 1316
      - 1982
    * - subadc
      - 30 (10 samples at three corners)
-     - 1547
+     - 1429
      - 1537
    * - testmode
      - 10 samples
-     - 975
+     - 1021
      - 1823
    * - aperture
      - 2 corners
-     - 373
+     - 336
      - 375
    * - clocks
      - 5 corners
-     - 302
+     - 315
      - 99
    * - startup
      - 10 (two ramps at five corners)
-     - 241
+     - 250
      - 267
    * - random
      - 1 (tt)
-     - 232
+     - 217
      - 245
    * - stability
      - 5 corners
-     - 216
+     - 193
      - 625
    * - noise
      - 3 corners at 85 C
-     - 155
+     - 128
      - 369
    * - switches
      - 5 corners
-     - 31
+     - 35
      - 32
    * - array (stage, 10 samples, and signoff/array.toml, 3 corners)
      - 13
@@ -88,11 +89,11 @@ included, used 5,848 CPU seconds (user and system time from ``time``), about 49 
      - 8
    * - planted fault unit3_references_swapped (random at tt; convert before)
      - 1
-     - 206
+     - 226
      - 324
    * - total
      -
-     - 5835
+     - 5472
      - 7686
 
 The settled start of the common-mode loop cut test mode's wait and the stability and noise

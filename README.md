@@ -89,7 +89,7 @@ passes DRC and LVS with zero errors (SIGNOFF PASS for signoff/array.toml), and i
 fault was caught. The clocks bench loads every phase with the stage's own cells, and the planted
 unit-logic fault was caught by random_function (96 LSB). The stage's verdict is SIGNOFF OPEN: what
 failed is the error model and the sequencer, which are not built, and stands in signoff/pending
-with the other open items. The whole CI took 5,848 CPU seconds (doc/runs.rst records each
+with the other open items. The whole CI took 5,488 CPU seconds (doc/runs.rst records each
 bench's share and the longer runs of the make targets).
 
 ## Ports
