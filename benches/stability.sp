@@ -85,6 +85,7 @@ let crossover_mhz = crossover_hz / 1e6
 let loop_gain_db = db(loop_mag[0])
 let gain_error_pct = 100 / (1 + loop_mag[0])
 print phase_margin_deg crossover_mhz loop_gain_db gain_error_pct
+wrdata stability_loop.txt loop_mag loop_phase
 
 * common-mode loop through the CMFB: voltage then current injection at its gate node
 alter iprp acmag = 0
