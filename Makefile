@@ -9,7 +9,7 @@ CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_85C,ff_1p32V_m40C,ff_1p32V_85C
 CROSSINGS := ff_1p08V_85C,ss_1p32V_m40C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
 JOBS ?= 2
 
-.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp
+.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp datasheet
 
 all: netlist
 
@@ -58,6 +58,12 @@ mismatch-extremes: setup netlist
 	signoff sim signoff/stage.toml testmode --corner ss_1p08V_m40C,ff_1p32V_85C \
 		-j $(JOBS) --out build/sweeps/mismatch
 	signoff sim sweeps/records.toml array -j $(JOBS) --out build/sweeps/mismatch_array
+
+# the datasheet's curves and table from the last sign-off run of the stage; RUN names that run in
+# the generated table
+datasheet: setup
+	PYTHONPATH=. python3 scripts/datasheet_plots.py build/signoff/stage --out doc
+	python3 scripts/datasheet_table.py build/signoff/stage/spec/values.csv --run "$(RUN)"
 
 clean:
 	rm -rf build
