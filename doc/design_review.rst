@@ -366,3 +366,106 @@ at seven corners, metastability (0.14 ns regeneration time constant), the input 
 and noise, or the wiring. It did not run the threshold search with mismatch, aperture, convert,
 random or power.
 
+
+Review of the drawn stage
+-------------------------
+
+The stage with its drawn array was reviewed by reading its layout script, extracted netlists,
+decks and sign-off waveforms, with a clean-clone CI run and a seeded random-input conversion at
+nine corners. The findings below are open. Each stands in signoff/pending under the key in its
+last column until its repair lands, and the run named there is the one that must then cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 24 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Test or run, pending key
+   * - 25
+     - Nothing is drawn on TopMetal2. A 2 um TopMetal2 line across one column of the extracted
+       array couples 2.17 fF to SUMP; a 1.2 V step on it moves the residue about 2.6 LSB at the
+       input.
+     - the specification's enclosure on every metal; residue_error under a chip-level route
+     - a VCM plane on TopMetal2 over the whole array, tied down through TopVia2
+     - an extracted test cell with a line over, under and beside the array, its coupling to
+       each summing node within 40 aF (array-enclosure)
+   * - 26
+     - On TopMetal1 each top plate sits 1.7 um from the other side's summing finger (12.4 fF
+       between SUMP and SUMN), and 8.2 fF (SUMP) and 6.6 fF (SUMN) reach outside the shield.
+       The P and N halves are one pitch apart, not on one centroid.
+     - lowers the feedback factor, leaves the summing nodes open at the edge, a gain error
+       under a bowl-shaped gradient
+     - VCM shield between each top plate and any other net, fingers and buses inside the
+       shield, both summing nodes brought out alike, P and N on one centroid
+     - the same extracted test cell, unit_ratio and dnl (array-enclosure)
+   * - 27
+     - testmode.sp reads each MIM device alone and leaves out its extracted coupling, about
+       0.83 fF net a unit, so a 1.1 fF layout error read correctly by the test mode would fail
+       the row at about 0.24 LSB.
+     - the testmode row does not compare with the extracted array's capacitances
+     - each unit's capacitance from the extracted netlist in the same run, the device under the
+       draw plus its coupling to its own summing node less that to the other
+     - testmode and testmode_gain (testmode-extracted)
+   * - 28
+     - The planted layout fault adds an if on one unit's name. Two entries of the unit map
+       swapped, a feedback unit moved to the array's edge, pass every check today.
+     - a plausible layout slip ships unseen
+     - plant the swap; a row on the drawn array's systematic gain and ratio errors under a linear
+       and a quadratic gradient, with the units' positions read from the layout
+     - the array configuration's fault and gradient row (layout-fault)
+   * - 29
+     - At ss_1p08V_m40C with the input common mode at 0.57 V the outer comparators' tails leave
+       saturation: 14.5 to 16.9 mV of threshold shift, 14 of 32 mismatch samples of comparator
+       14 past 18 mV. subadc runs at 0.6 V only.
+     - threshold budget met at one common mode only
+     - both preamplifier pairs at one common mode
+     - subadc at 0.57, 0.60 and 0.63 V over its samples (comparator-common-mode)
+   * - 30
+     - aperture_margin reads 26.05 against 25.75 mV at ff_1p32V_85C, but the code change is
+       placed within a 4.8 mV step, so the margin lies anywhere from 23.6 to 28.5 mV; only
+       comparators 7 and 8, no mismatch, 0.6 V.
+     - a pass that is not evidence
+     - code changes within 0.5 mV, an outer comparator, 0.57 and 0.63 V, one redundancy sum
+     - aperture (thin-margins)
+   * - 31
+     - subadc.sp has ideal supplies, a typed 5 fF load on each output, a bench latch clock
+       through a copy of the driver, and bias-line loads that do not match the stage's.
+     - subadc_threshold and subadc_budget describe another circuit
+     - the sub-ADC driven by the stage's clock generator and bias block with their real loads,
+       loaded by the unit logic, supplies through their source impedance; then the ladder's
+       kickback recovery
+     - subadc (bench-loads, ladder-kickback)
+   * - 32
+     - The boosters' loops and the first stage's common-mode loop are never opened, and M5's
+       drain-source voltage is GP less FOLDP, two unrelated gate-source voltages: 152 mV at
+       ss_1p08V_m40C nominal, 95 mV with mismatch.
+     - slow settling and ringing under mismatch, unseen
+     - a break in each booster loop and in the first-stage common-mode loop (60 deg), FOLDP
+       referred to GP, every cascode 150 mV plus three sigma from triode, a settling row over
+       mismatch at ss_1p08V_m40C
+     - stability and convert (amplifier-loops)
+   * - 33
+     - The output common-mode loop has 11 to 14.6 dB of gain: the output common mode sits 604
+       to 609 mV at the five corners and 10.2 mV high at ss_1p32V_m40C, where stability gives
+       no figure.
+     - a crossing without a figure; the next stage's input common mode off
+     - CMFB loop gain of 40 dB or more, output common mode within 5 mV of VCM at every corner
+       and crossing
+     - stability at the four crossings (crossings)
+   * - 34
+     - The convert deck with a +0.2 mV input for two cycles and then seeded random inputs stops
+       at tt_1p20V_27C with a step too small on VDD at 102 ns.
+     - a user's own inputs may not simulate
+     - the cause found at that first clock edge and fixed where it lies
+     - random at tt in CI and at every corner by make random-corners (convert-stop)
+   * - 35
+     - Lesser: D = +-7 at ss_1p08V_m40C is 0.55 LSB off 20 ns before the end of amplify; LAT
+       rises 20 to 51 ps before PH1E falls; VCMI spans 236 to 526 mV while the top-plate switch
+       is checked at 0.30 to 0.40 V only; values copied between decks; bias devices without
+       reasons.
+     - margins and upkeep
+     - each with the repair of its block
+     - the rows named above (review-lesser)
