@@ -9,7 +9,8 @@ CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_85C,ff_1p32V_m40C,ff_1p32V_85C
 CROSSINGS := ff_1p08V_85C,ss_1p32V_m40C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
 JOBS ?= 2
 
-.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp
+.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp \
+	sequencer-timing
 
 all: netlist
 
@@ -58,6 +59,10 @@ mismatch-extremes: setup netlist
 	signoff sim signoff/stage.toml testmode --corner ss_1p08V_m40C,ff_1p32V_85C \
 		-j $(JOBS) --out build/sweeps/mismatch
 	signoff sim sweeps/records.toml array -j $(JOBS) --out build/sweeps/mismatch_array
+
+# the stock flow in build/flow, then the drive timing that the test-mode bench includes
+sequencer-timing: netlist
+	bash flow/run.sh benches/sequencer_timing.spice
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// behavioural stage in test mode: clock generator, units, reference unit, residue amplifier
+// behavioural stage in test mode
 module stage_model #(
     parameter real PERIOD = 100.0,
     parameter real GAP = 1.5,
