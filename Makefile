@@ -9,7 +9,8 @@ CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_85C,ff_1p32V_m40C,ff_1p32V_85C
 CROSSINGS := ff_1p08V_85C,ss_1p32V_m40C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
 JOBS ?= 2
 
-.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp datasheet
+.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp \
+	sequencer-timing datasheet
 
 all: netlist
 
@@ -64,6 +65,10 @@ mismatch-extremes: setup netlist
 datasheet: setup
 	PYTHONPATH=. python3 scripts/datasheet_plots.py build/signoff/stage --out doc
 	python3 scripts/datasheet_table.py build/signoff/stage/spec/values.csv --run "$(RUN)"
+
+# the stock flow in build/flow, then the drive timing that the test-mode bench includes
+sequencer-timing: netlist
+	bash flow/run.sh benches/sequencer_timing.spice
 
 clean:
 	rm -rf build
