@@ -26,13 +26,18 @@ build/layout/array.gds: layout/array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ && test -s build/layout/array_magic.spice
 
-netlist: layout $(NETLISTS)
+netlist: layout $(NETLISTS) build/rtl/sequencer.vvp
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/cells -N $*.spice $<
 	@test -s $@
+
+# the testmode bench runs the sequencer in ngspice through d_cosim, which loads this image
+build/rtl/sequencer.vvp: rtl/sequencer.sv benches/testmode_sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s testmode_sequencer -o $@ $^
 
 test: setup netlist
 	python3 -m pytest -q tests

@@ -7,13 +7,14 @@ import sys
 import numpy as np
 
 from . import backend
-from .conversions import ConversionError, extract
+from .conversions import ConversionError, extract, need, swing_level
 from .post_array import read_caps
 from .rawfile import RawFileError, read_raw
-from .waveform import WaveformError
+from .waveform import WaveformError, crossings, value_at
 
 GAIN_TOLERANCE = 0.05
 UNITS = 7
+TEST_INPUTS = ["test"] + [f"tup{unit}" for unit in range(1, 9)] + [f"tdn{unit}" for unit in range(1, 9)]
 
 
 class ReadingError(ValueError):
@@ -41,7 +42,50 @@ def fit(readings, computed):
     return gain, readings - gain * computed
 
 
+def expected_inputs(reading):
+    """Test inputs that are high for a reading: 0 is the offset, k moves unit k up and unit 8 down."""
+    high = {"test"}
+    if reading > 0:
+        high |= {f"tup{reading}", "tdn8"}
+    return high
+
+
+def check_test_inputs(raw, warmup):
+    """Each reading's conversion, from the previous ph2 fall to its own, must move its test inputs
+    only while ph2 is off and hold its own pattern at the end of amplify."""
+    time = need(raw, "time")
+    ph2 = need(raw, "v(ph2)")
+    conv = extract(raw, 0)
+    last = warmup + UNITS
+    if conv.release_time.size <= last:
+        raise ReadingError(f"{conv.release_time.size} conversions, expected {last + 1}")
+    start = conv.release_time[warmup - 1] if warmup > 0 else time[0]
+    stop = conv.release_time[last]
+    inside = (time >= start) & (time <= stop)
+    off, middle, on = (swing_level(ph2, fraction) for fraction in (0.1, 0.5, 0.9))
+
+    for name in TEST_INPUTS:
+        signal = need(raw, f"v({name})")
+
+        # an edge is its span from 10 % to 90 %; its crossings catch one between two time points
+        moving = [crossings(time, signal, level, edge)
+                  for level in (off, middle, on) for edge in ("rise", "fall")]
+        moving = np.concatenate(moving + [time[inside & (signal > off) & (signal < on)]])
+        moving = moving[(moving >= start) & (moving <= stop)]
+        late = moving[value_at(time, ph2, moving) >= off]
+        if late.size:
+            raise ReadingError(f"{name} moves at {np.min(late) * 1e9:.2f} ns while ph2 is on")
+
+        for reading in range(UNITS + 1):
+            index = warmup + reading
+            wanted = name in expected_inputs(reading)
+            if (value_at(time, signal, conv.end_time[index]) > middle) != wanted:
+                level = "low" if wanted else "high"
+                raise ReadingError(f"{name} is {level} in conversion {index}, reading {reading}")
+
+
 def figures(raw, caps, warmup):
+    check_test_inputs(raw, warmup)
     conv = extract(raw, warmup)
     if len(conv.held) != UNITS + 1:
         raise ReadingError(f"{len(conv.held)} conversions after the warm-up, expected {UNITS + 1}")

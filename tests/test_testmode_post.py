@@ -4,11 +4,12 @@ import pytest
 from emmer import post_testmode
 from emmer.post_testmode import ReadingError, computed_errors, fit
 
-from synthetic import stage_run
+from synthetic import PERIOD, VDD, stage_run
 
 UNIT = 125e-15
 # unit errors in parts per million, unit 8 is the reference and the feedback unit last
 ERRORS_PPM = [900, -400, 1500, 200, -1200, 300, 700, 200, -100]
+WARMUP = 2
 
 
 def capacitances():
@@ -20,10 +21,37 @@ def write_caps(path, caps):
     path.write_text("Index   caps\n" + "".join(f"{i}\t{c:.12e}\t\n" for i, c in enumerate(caps)))
 
 
-def run_folder(tmp_path, readings, offset=0.0):
+def sequence(raw, late=0, edge=2e-9, edges=None):
+    """Test inputs with test high from conversion WARMUP - 1, the offset in conversion WARMUP and
+    unit k up with unit 8 down in WARMUP + k, all of it late conversions later."""
+    time = raw["time"]
+    count = int(np.ceil(time[-1] / PERIOD))
+    edges = edges or {}
+    for name in post_testmode.TEST_INPUTS:
+        levels = np.zeros(count)
+        for reading in range(8):
+            conversion = WARMUP + reading + late
+            if conversion < count and name in post_testmode.expected_inputs(reading):
+                levels[conversion] = VDD
+        if name == "test":
+            levels[WARMUP - 1:] = VDD
+        raw[f"v({name})"] = ramps(time, levels, edges.get(name, edge))
+    return raw
+
+
+def ramps(time, levels, edge):
+    """One level a period, each change a 100 ps ramp that starts edge into the period."""
+    cycle = (time // PERIOD).astype(int)
+    now = levels[cycle]
+    before = levels[np.maximum(cycle - 1, 0)]
+    fraction = np.clip((np.mod(time, PERIOD) - edge) / 0.1e-9, 0, 1)
+    return before + (now - before) * fraction
+
+
+def run_folder(tmp_path, readings, offset=0.0, **timing):
     error = np.concatenate([[offset] * 3, np.asarray(readings) + offset])
     raw = stage_run([0.0] * 10, residue_error=error)
-    return raw
+    return sequence(raw, **timing)
 
 
 def test_computed_errors_known_sign_and_size():
@@ -49,7 +77,7 @@ def test_fit_without_mismatch_fails():
 def test_figures_from_a_run(tmp_path):
     caps = capacitances()
     readings = computed_errors(caps)
-    _, _, result = post_testmode.figures(run_folder(tmp_path, readings, offset=2e-3), caps, warmup=2)
+    _, _, result = post_testmode.figures(run_folder(tmp_path, readings, offset=2e-3), caps, WARMUP)
     assert result["fit_gain"] == pytest.approx(1.0, abs=1e-3)
     assert result["agreement_lsb"] < 0.01
     assert result["offset_mv"] == pytest.approx(2e-3 / 8 * 1e3, rel=1e-3)
@@ -60,7 +88,7 @@ def test_one_unit_off_gives_known_agreement(tmp_path):
     readings = computed_errors(caps).copy()
     # unit 4 matches unit 8, so its reading is outside the gain fit
     readings[3] += 8 / 1024 * 0.2
-    _, _, result = post_testmode.figures(run_folder(tmp_path, readings), caps, warmup=2)
+    _, _, result = post_testmode.figures(run_folder(tmp_path, readings), caps, WARMUP)
     assert result["agreement_lsb"] == pytest.approx(0.2, abs=0.03)
 
 
@@ -87,3 +115,42 @@ def test_missing_caps_fail(tmp_path, monkeypatch):
     raw = run_folder(tmp_path, computed_errors(capacitances()))
     monkeypatch.setattr(post_testmode, "read_raw", lambda path: raw)
     assert post_testmode.main([str(tmp_path)]) == 1
+
+
+def test_sequence_passes_the_check(tmp_path):
+    post_testmode.check_test_inputs(run_folder(tmp_path, np.zeros(7)), WARMUP)
+
+
+@pytest.mark.parametrize("edge, fails", [(51.8e-9, False), (51.95e-9, True), (60e-9, True)])
+def test_edge_into_ph2_fails(tmp_path, edge, fails):
+    # ph2 starts to rise 52 ns into the period; an edge from 51.95 ns ends inside it
+    raw = run_folder(tmp_path, np.zeros(7), edges={"tup3": edge})
+    if fails:
+        with pytest.raises(ReadingError, match="tup3 moves"):
+            post_testmode.check_test_inputs(raw, WARMUP)
+    else:
+        post_testmode.check_test_inputs(raw, WARMUP)
+
+
+def test_edge_during_ph2_before_the_readings_passes(tmp_path):
+    # test rises in the amplify phase of conversion 0, whose ph2 ends before the offset's conversion
+    raw = run_folder(tmp_path, np.zeros(7), edges={"test": 60e-9})
+    post_testmode.check_test_inputs(raw, WARMUP)
+    with pytest.raises(ReadingError, match="test moves"):
+        post_testmode.check_test_inputs(raw, WARMUP - 1)
+
+
+@pytest.mark.parametrize("late", [1, -1])
+def test_sequence_off_by_one_conversion_fails(tmp_path, late):
+    raw = run_folder(tmp_path, computed_errors(capacitances()), late=late)
+    with pytest.raises(ReadingError, match="in conversion"):
+        post_testmode.figures(raw, capacitances(), WARMUP)
+
+
+def test_missing_test_input_fails(tmp_path, monkeypatch):
+    caps = capacitances()
+    raw = run_folder(tmp_path, computed_errors(caps))
+    del raw["v(tdn8)"]
+    monkeypatch.setattr(post_testmode, "read_raw", lambda path: raw)
+    write_caps(tmp_path / "testmode_caps.txt", caps)
+    assert post_testmode.main([str(tmp_path), "--warmup", str(WARMUP)]) == 1
