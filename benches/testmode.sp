@@ -21,6 +21,7 @@ vsrun run_src 0 pwl(0 0 150n 0 150.2n {dvdd})
 rrun run_src run {rtest}
 
 * test sequencer in Icarus, clocked by the stage's own PH1
+cseqclk ph1 0 {seq_clock_load}
 asequencer_in [ph1 rst_n run] [ph1_logic rst_n_logic run_logic] sequencer_in
 asequencer [ph1_logic rst_n_logic run_logic]
 + [test_logic tup1_logic tup2_logic tup3_logic tup4_logic tup5_logic tup6_logic

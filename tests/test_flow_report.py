@@ -76,6 +76,13 @@ def test_timing_parameters_take_the_latest_output_of_each_edge():
     assert values["seq_fall_delay"] == pytest.approx(0.9500e-9)
     assert values["seq_rise_time"] == pytest.approx(0.2367e-9 / 0.8)
     assert values["seq_fall_time"] == pytest.approx(0.0988e-9 / 0.6)
+    assert values["seq_clock_load"] == pytest.approx(0.0117e-12)
+
+
+def test_timing_without_the_clock_net_fails():
+    report = "\n".join(line for line in case("sequencer_outputs.rpt").splitlines() if "Total capacitance" not in line)
+    with pytest.raises(flow_report.ReportError):
+        flow_report.timing_parameters(report, case("sequencer_slew.lib"), "rpt", "lib")
 
 
 def test_timing_without_a_fall_path_fails():
