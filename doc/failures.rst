@@ -409,3 +409,28 @@ Comparator common mode, third attempt: switched-capacitor input (not landed)
    leaves the previous sample on the gates: after a full-scale sample the outer comparators'
    thresholds moved by about 8 mV, more than the redundancy has left. Its runs are recorded in
    doc/runs.rst.
+
+Test sequencer and the planted circuit fault
+--------------------------------------------
+
+Test mode slower under the XSPICE sequencer
+   With the sequencer in d_cosim and its bridges in the deck, ngspice lowered its timestep
+   tolerance from 7 to 1, and a test-mode run took 146 s in place of 86 s. The deck sets
+   ``xtrtol=7``, the value that the other whole-stage decks run at, and takes about 90 s again.
+
+A missing sequencer image does not stop the deck
+   When d_cosim cannot open its compiled image, ngspice prints a line, holds every output low and
+   exits 0, and a port count that does not match is only a warning. The testmode post script
+   now checks each conversion's pattern of test inputs at the end of amplify and their edges
+   against ph2, and fails on either.
+
+Bias slips in the amplifier stop the stability deck
+   The first candidates for the second planted circuit fault were one amplifier bias device at
+   half its width: the tail (M0) and one second-stage load (M15), and the bias block's cascode
+   reference (M11). The first two moved the amplify-phase output common mode by 20 and 10 mV at
+   ff_1p32V_85C, past the 10 mV that stability accepts, so the deck stopped with no figure, which
+   is no catch. The third left every row met (77 dB, 79.9 deg at tt). The common-mode shift is
+   the weak output common-mode loop of the drawn stage's review (signoff/pending, crossings). One
+   Miller capacitor at half its width took the phase margin from 76.5 to 61.6 deg at ff_1p32V_85C
+   and failed nothing. The planted fault is the top-plate switch at half its width, which the
+   switches bench catches at ss_1p08V_m40C (445.7 ohm against 200).
