@@ -8,8 +8,10 @@ BENCH ?= convert
 CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_85C,ff_1p32V_m40C,ff_1p32V_85C
 CROSSINGS := ff_1p08V_85C,ss_1p32V_m40C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
 JOBS ?= 2
+SAMPLES ?= 10
 
-.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp
+.PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp \
+	model-records model-mismatch
 
 all: netlist
 
@@ -58,6 +60,19 @@ mismatch-extremes: setup netlist
 	signoff sim signoff/stage.toml testmode --corner ss_1p08V_m40C,ff_1p32V_85C \
 		-j $(JOBS) --out build/sweeps/mismatch
 	signoff sim sweeps/records.toml array -j $(JOBS) --out build/sweeps/mismatch_array
+
+# the model bench at the five corners, then a 2^16-point spectrum and the linearity of every code
+# at 1024 ramp points an LSB from each corner's parameters
+model-records: setup netlist
+	signoff sim signoff/stage.toml model --corner $(CORNERS) -j $(JOBS) --out build/sweeps/model
+	python3 -m emmer.converter build/sweeps/model --points 65536 --points-per-lsb 1024
+
+# the model bench over fixed-seed mismatch samples at the typical corner; each block deck draws its
+# own mismatch, so only the model's own figures of each sample are records
+model-mismatch: setup netlist
+	signoff sim signoff/stage.toml model --corner tt_1p20V_27C --samples $(SAMPLES) -j $(JOBS) \
+		--out build/sweeps/model_mismatch
+	python3 -m emmer.converter build/sweeps/model_mismatch --points 65536 --points-per-lsb 1024
 
 clean:
 	rm -rf build

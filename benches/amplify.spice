@@ -1,6 +1,6 @@
-* amplify-phase assembly of the stage from its leaf cells, for the ac and noise benches; CLK's dc
-* level is low, so the clock generator holds ph2 for .op, .ac and .noise, and its waveform clocks
-* the transient that sets the amplify-phase bias
+* amplify-phase assembly of the stage from its leaf cells, for the ac, noise and model benches;
+* CLK's dc level is low, so the clock generator holds ph2 for .op, .ac and .noise, and its
+* waveform clocks the transient that sets the amplify-phase bias
 
 * substrate of the rppd resistors
 .global sub!
@@ -82,8 +82,8 @@ xarr sump sumn bpp1 bpp2 bpp3 bpp4 bpp5 bpp6 bpp7 bpp8 bppf bpn1 bpn2 bpn3 bpn4 
 xbsp vinp gp ck1 ck1b test dvdd 0 bootstrap
 xbsn vinn gn ck1 ck1b test dvdd 0 bootstrap
 
-* units and their logic as in the stage, decisions low
-xlog1 low low test low low ck1 ck1b ck2 ck2b up1 upb1 dn1 dnb1 cm1 cmb1 dvdd 0 unit_logic
+* units and their logic as in the stage, decisions low; the deck drives unit 1's test input
+xlog1 low low test tup1 low ck1 ck1b ck2 ck2b up1 upb1 dn1 dnb1 cm1 cmb1 dvdd 0 unit_logic
 xswp1 bpp1 vinp gp vrefp vrefn vcm up1 upb1 dn1 dnb1 cm1 cmb1 dvdd 0 unit_switch
 xswn1 bpn1 vinn gn vrefn vrefp vcm up1 upb1 dn1 dnb1 cm1 cmb1 dvdd 0 unit_switch
 xlog2 low low test low low ck1 ck1b ck2 ck2b up2 upb2 dn2 dnb2 cm2 cmb2 dvdd 0 unit_logic

@@ -10,6 +10,9 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 .include nextstage.spice
 .include amplify.spice
 
+* unit 1's test input held low with the others
+vtup1 tup1 low 0
+
 .options method=gear reltol=1e-4
 
 .control

@@ -6,6 +6,9 @@ stability: amplify-phase loops of the stage, Tian's probes at the amplifier outp
 .include nextstage.spice
 .include amplify.spice
 
+* unit 1's test input held low with the others
+vtup1 tup1 low 0
+
 .options method=gear reltol=1e-4
 
 .control
