@@ -345,10 +345,12 @@ def search_pwl(trials):
 
 
 def search_deck(environment, root, trials):
+    # steps of 0.2 ns at most: with 1 ns, passes at ss_1p08V_m40C and ff_1p32V_85C stopped with a
+    # step too small on VDD
     stop = SEARCH_FIRST_LATCH + (len(trials) - 1) * SEARCH_PERIOD + DECISION_AFTER_LATCH + 1e-9
     return (f"model: sub-ADC threshold search for the error model\n{header(environment)}\n"
             f"{search_pwl(trials)}{fragment(root, 'thresholds.spice')}\n"
-            f".control\nset num_threads=1\ntran 50p {stop * 1e9:.1f}n 0 1n\n"
+            f".control\nset num_threads=1\ntran 50p {stop * 1e9:.1f}n 0 0.2n\n"
             f"set filetype=binary\nwrite thresholds.raw\n.endc\n.end\n")
 
 

@@ -10,7 +10,7 @@
 .global sub!
 vsub sub! 0 0
 
-* supplies and references through their source impedances
+* supplies and references through their source impedances, as in the stage's harness
 vsvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 vsdvdd dvdd_src 0 {dvdd}
@@ -22,6 +22,8 @@ xdecap1 vdd 0 cap_cmim w=40u l=40u m=1
 xdecap2 vdd 0 cap_cmim w=40u l=40u m=1
 xdecap3 dvdd 0 cap_cmim w=40u l=40u m=1
 xdecap4 dvdd 0 cap_cmim w=40u l=40u m=1
+
+* common mode and the ladder's references
 vsvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm {rref}
 vsrefpl vrefpl_src 0 {vcm+vref}
