@@ -9,6 +9,7 @@ STAGE_GAIN = 8
 REFERENCE = 0.5
 RESIDUE_RANGE = 0.5
 COMPARATORS = 14
+SAMPLE_RATE = 10e6
 
 
 def thresholds():

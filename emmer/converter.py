@@ -11,15 +11,17 @@ from . import backend, model
 
 CODES = 2**backend.BITS
 SEED = 20261222
+FULL_SCALE_SINE = backend.FULL_SCALE / 2 - backend.LSB
 
 
-def convert(p, vin, rng=None):
-    """10-bit output codes; with rng, the stage's input-referred noise is added to each sample."""
+def convert(p, vin, rng=None, held=None):
+    """10-bit output codes; held is the array's sample where it differs from the comparators'
+    input, and with rng the stage's input-referred noise is added to each sample."""
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
     noise = None
     if rng is not None:
         noise = rng.normal(0.0, model.noise_v(p), vin.shape)
-    return backend.output_code(model.stage_code(p, vin), model.residue(p, vin, noise))
+    return backend.output_code(model.stage_code(p, vin), model.residue(p, vin, noise, held))
 
 
 def linearity(p, points_per_lsb=64):
@@ -48,12 +50,15 @@ def coherent_cycles(points):
     raise ValueError("no prime cycle count")
 
 
+def sine(points, cycles, amplitude, phase):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(points) / points + phase)
+
+
 def sine_input(points, amplitude=None, phase=0.3):
     cycles = coherent_cycles(points)
     if amplitude is None:
-        amplitude = backend.FULL_SCALE / 2 - backend.LSB
-    vin = amplitude * np.sin(2 * np.pi * cycles * np.arange(points) / points + phase)
-    return vin, cycles
+        amplitude = FULL_SCALE_SINE
+    return sine(points, cycles, amplitude, phase), cycles
 
 
 def spectrum_figures(codes, cycles):
@@ -73,10 +78,16 @@ def spectrum_figures(codes, cycles):
     return 10 * np.log10(signal / others.sum()), 10 * np.log10(signal / others.max())
 
 
-def dynamic_figures(p, points=4096, seed=SEED):
-    vin, cycles = sine_input(points)
-    codes = convert(p, vin, np.random.default_rng(seed))
+def dynamic_figures(p, points=4096, seed=SEED, phase=0.3):
+    vin, cycles = sine_input(points, phase=phase)
+    amplitude, shift = model.tracked_sine(p, FULL_SCALE_SINE, sine_frequency(points, cycles), phase)
+    held = sine(points, cycles, amplitude, shift)
+    codes = convert(p, vin, np.random.default_rng(seed), held)
     return spectrum_figures(codes, cycles)
+
+
+def sine_frequency(points, cycles):
+    return cycles / points * backend.SAMPLE_RATE
 
 
 def figures(p, points=4096, points_per_lsb=256, seed=SEED):
@@ -89,6 +100,8 @@ def figures(p, points=4096, points_per_lsb=256, seed=SEED):
         "inl_lsb": backend.worst_abs(inl),
         "gain_error_pct": 100 * model.gain_error(p),
         "gain_dnl_lsb": abs(model.gain_error(p)) * backend.REFERENCE / backend.STAGE_GAIN / backend.LSB,
+        "tracking_error_mv": 1e3 * model.tracking_error(
+            p, FULL_SCALE_SINE, sine_frequency(points, coherent_cycles(points))),
     }
 
 
@@ -108,7 +121,7 @@ def main(argv=None):
         print("converter: no parameter files", file=sys.stderr)
         return 1
     status = 0
-    print("parameters  sndr_db  sfdr_db  dnl_lsb  inl_lsb  gain_error_pct  gain_dnl_lsb")
+    print("parameters  sndr_db  sfdr_db  dnl_lsb  inl_lsb  gain_error_pct  gain_dnl_lsb  tracking_error_mv")
     for path in paths:
         try:
             result = figures(model.read_parameters(path), args.points, args.points_per_lsb)

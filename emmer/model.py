@@ -34,6 +34,7 @@ class StageParameters:
     thresholds_v: tuple
     sampled_noise_v: float
     amplifier_noise_v: float
+    sampling_tau_s: float
 
     def __post_init__(self):
         vectors = {"unit_f": UNITS, "thresholds_v": backend.COMPARATORS}
@@ -66,6 +67,7 @@ def ideal_parameters(**changes):
         reference_v=backend.REFERENCE, loop_gain=1e30, slew_v_per_s=1e12,
         settling_tau_s=1e-15, amplify_s=45e-9, delay_s=0.0, offset_v=0.0,
         thresholds_v=tuple(backend.thresholds()), sampled_noise_v=0.0, amplifier_noise_v=0.0,
+        sampling_tau_s=0.0,
     )
     values.update(changes)
     return StageParameters(**values)
@@ -165,11 +167,32 @@ def settling_error(p, target):
     return np.sign(target) * remaining
 
 
-def residue(p, vin, noise=None):
-    """Residue at the end of amplify; noise is an input-referred sample added to the held charge."""
+def tracked_sine(p, amplitude, frequency, phase):
+    """The sine that the array holds: the top plates follow the input through R_top x C_sum.
+
+    Amplitude and phase of the first-order lag at the input frequency; the comparators see the
+    input itself.
+    """
+    lag = 2 * math.pi * frequency * p.sampling_tau_s
+    return amplitude / math.hypot(1, lag), phase - math.atan(lag)
+
+
+def tracking_error(p, amplitude, frequency):
+    """Largest difference between the input and the array's tracked sample of a sine."""
+    held, shift = tracked_sine(p, amplitude, frequency, 0.0)
+    return abs(amplitude - held * complex(math.cos(shift), math.sin(shift)))
+
+
+def residue(p, vin, noise=None, held=None):
+    """Residue at the end of amplify.
+
+    The comparators decide on vin; the array holds held (vin where it is not given), to which
+    noise, an input-referred sample, is added.
+    """
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
     levels = unit_levels(decisions(p, vin))
-    sampled = vin if noise is None else vin + noise
+    sampled = vin if held is None else np.atleast_1d(np.asarray(held, dtype=float))
+    sampled = sampled if noise is None else sampled + noise
     settled = static_residue(p, sampled, levels) / (1 + 1 / p.loop_gain)
     return settled - settling_error(p, settled) + p.offset_v
 

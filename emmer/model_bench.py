@@ -285,7 +285,8 @@ def amplify_block(folder, environment, root, array):
     text = run_ngspice(folder, "amplify", amplify_deck(environment, root, array))
     unit_names = [f"unit_{name}" for name in device_order(array)]
     names = ["bias_sum_mv", "bias_vcmi_mv", "bias_cm_mv", "bias_vcm_mv", "ph2_level", "ph1_level",
-             "kelvin", "onoise_total", "top_level", "summing_p", "summing_n"] + unit_names
+             "kelvin", "onoise_total", "top_level", "summing_p", "summing_n", "top_switch_p",
+             "top_switch_n"] + unit_names
     values = read_values(text, names, "amplify.sp")
     check_bias(values)
 
@@ -317,6 +318,9 @@ def amplify_block(folder, environment, root, array):
 
     sampling = sum(units)
     summing = (values["summing_p"] + values["summing_n"]) / 2
+    top_switch = (values["top_switch_p"] + values["top_switch_n"]) / 2
+    if top_switch <= 0:
+        raise BenchError("the top-plate switches show no resistance at the sampling-phase bias")
     parameters = dict(
         unit_f=tuple(units), feedback_f=feedback, parasitic_f=summing - sampling - feedback,
         reference_v=float(reference), loop_gain=loop["loop_gain"], slew_v_per_s=slew,
@@ -324,8 +328,10 @@ def amplify_block(folder, environment, root, array):
         sampled_noise_v=model.sampled_noise(values["kelvin"], values["summing_p"],
                                             values["summing_n"], sampling),
         amplifier_noise_v=values["onoise_total"] / (sampling / feedback),
+        sampling_tau_s=top_switch * summing,
     )
     extra = {"crossover_mhz": loop["crossover_hz"] / 1e6,
+             "top_switch_ohm": top_switch,
              "phase_margin_deg": loop["phase_margin_deg"],
              "step_v": float(value_at(time, output, end))}
     return parameters, extra
@@ -553,6 +559,8 @@ def run(folder, environment, root):
         "noise_uv": model.noise_v(parameters) * 1e6,
         "sampled_noise_uv": parameters.sampled_noise_v * 1e6,
         "amplifier_noise_uv": parameters.amplifier_noise_v * 1e6,
+        "top_switch_ohm": extra["top_switch_ohm"],
+        "sampling_tau_ps": parameters.sampling_tau_s * 1e12,
         "offset_mv": parameters.offset_v / backend.STAGE_GAIN * 1e3,
         "threshold_error_mv": backend.worst_abs(thresholds - backend.thresholds()) * 1e3,
         "undecided": undecided,

@@ -177,3 +177,34 @@ def test_thresholds_must_rise():
 def test_records_fail_on_a_missing_file(tmp_path):
     assert converter.main([str(tmp_path / "model_parameters.json")]) == 1
     assert converter.main([str(tmp_path)]) == 1
+
+
+def test_tracking_lag_of_one_radian_leaves_its_known_error():
+    # omega tau = 1: the array holds A / sqrt(2) at -45 deg, a difference of A / sqrt(2)
+    frequency = 5e6
+    p = model.ideal_parameters(sampling_tau_s=1 / (2 * np.pi * frequency))
+    held, shift = model.tracked_sine(p, 0.5, frequency, 0.0)
+    assert held == pytest.approx(0.5 / np.sqrt(2))
+    assert shift == pytest.approx(-np.pi / 4)
+    assert model.tracking_error(p, 0.5, frequency) == pytest.approx(0.5 / np.sqrt(2))
+
+
+def test_tracking_error_grows_with_the_time_constant():
+    short = model.ideal_parameters(sampling_tau_s=0.2e-9)
+    long = model.ideal_parameters(sampling_tau_s=0.4e-9)
+    first, second = (model.tracking_error(p, 0.5, 5e6) for p in (short, long))
+    assert first == pytest.approx(0.5 * 2 * np.pi * 5e6 * 0.2e-9, rel=1e-3)
+    assert second == pytest.approx(2 * first, rel=1e-3)
+
+
+def test_array_sample_sets_the_charge_and_the_input_sets_the_code():
+    p = model.ideal_parameters()
+    # the comparators see 10 mV (code 0), the array holds 12 mV
+    assert model.residue(p, 0.010, held=0.012)[0] == pytest.approx(8 * 0.012)
+    assert model.stage_code(p, 0.010)[0] == 0
+
+
+def test_lagging_array_keeps_a_full_scale_sine_within_the_redundancy():
+    p = model.ideal_parameters(sampling_tau_s=0.2e-9)
+    sndr, _ = converter.dynamic_figures(p)
+    assert sndr == pytest.approx(61.96, abs=0.2)

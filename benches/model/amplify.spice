@@ -65,8 +65,8 @@ alter vprp acmag = 1
 noise v(voutp, voutn) vprp dec 20 1e5 1e11
 print onoise_total
 
-* summing-node capacitance at the sampling-phase bias: a differential charge at 1 MHz through
-* the top-plate switches' VCMI paths
+* summing-node capacitance and top-plate switch resistance at the sampling-phase bias: a
+* differential charge at 1 MHz through the top-plate switches' VCMI paths
 alterparam clock_dc = $&clock_high
 reset
 alter vqp acmag = 1
@@ -78,6 +78,8 @@ print top_level
 ac lin 1 1e6 1e6
 let summing_p = imag(-i(vqp) / v(sump)) / (2 * pi * 1e6)
 let summing_n = imag(-i(vqn) / v(sumn)) / (2 * pi * 1e6)
-print summing_p summing_n
+let top_switch_p = real((v(vcmip) - v(sump)) / -i(vqp))
+let top_switch_n = real((v(vcmin) - v(sumn)) / -i(vqn))
+print summing_p summing_n top_switch_p top_switch_n
 rusage traniter trantime
 .endc
