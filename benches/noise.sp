@@ -18,25 +18,7 @@ vtup1 tup1 low 0
 .control
 set num_threads=1
 
-* bias: five clocked cycles and most of a sixth amplify phase from the settled start, at the
-* conversion decks' tolerance, since it only sets the held values that the operating point then
-* refines
-option reltol=1e-3
-tran 0.1n 590n 0 1n
-let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum_tran find sum_mean at=586n
-meas tran hold_cmfb_tran find v(cmfb_x) at=586n
-
-* the operating points start afresh: from the transient's last state ngspice found one at ss and
-* ff cold with the clock generator out of its amplify state
-alterparam hold_sum = $&hold_sum_tran
-alterparam hold_cmfb = $&hold_cmfb_tran
-alterparam hold_ohm = 1
-alterparam clock_dc = 0
-alterparam start_dc = 0
-reset
-option reltol=1e-4
-op
+.include amplify_bias.spice
 let bias_sum_mv = 1000 * v(hsum)
 let bias_vcmi_mv = 1000 * v(vcmi)
 let bias_cm_mv = 500 * (v(voutp) + v(voutn))

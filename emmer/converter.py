@@ -78,12 +78,16 @@ def spectrum_figures(codes, cycles):
     return 10 * np.log10(signal / others.sum()), 10 * np.log10(signal / others.max())
 
 
-def dynamic_figures(p, points=4096, seed=SEED, phase=0.3):
+def sine_record(p, points=4096, seed=SEED, phase=0.3):
+    """Codes of a coherent full-scale near-Nyquist sine with seeded noise, and its bin."""
     vin, cycles = sine_input(points, phase=phase)
     amplitude, shift = model.tracked_sine(p, FULL_SCALE_SINE, sine_frequency(points, cycles), phase)
     held = sine(points, cycles, amplitude, shift)
-    codes = convert(p, vin, np.random.default_rng(seed), held)
-    return spectrum_figures(codes, cycles)
+    return convert(p, vin, np.random.default_rng(seed), held), cycles
+
+
+def dynamic_figures(p, points=4096, seed=SEED, phase=0.3):
+    return spectrum_figures(*sine_record(p, points, seed, phase))
 
 
 def sine_frequency(points, cycles):

@@ -1,6 +1,7 @@
 """Datasheet curves from a sign-off run's folders, written as small PNGs into doc/."""
 
 import argparse
+import csv
 import os
 import sys
 
@@ -10,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from emmer import backend  # noqa: E402
+from emmer import backend, converter, model  # noqa: E402
 from emmer.conversions import ConversionError, extract  # noqa: E402
 from emmer.rawfile import RawFileError, read_raw  # noqa: E402
 from emmer.waveform import WaveformError  # noqa: E402
@@ -88,9 +89,67 @@ def plot_residue(run, out):
     plt.close(figure)
 
 
+def worst_model_corner(run):
+    """The corner of the lowest model SNDR in the run's values, and its parameters."""
+    path = os.path.join(run, "spec", "values.csv")
+    try:
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if row["row"] == "sndr"]
+        worst = min(rows, key=lambda row: float(row["value"]))
+    except (OSError, KeyError, ValueError) as error:
+        raise PlotError(f"{path}: no model SNDR ({error})") from error
+    corner = worst["where"].split()[0]
+    folder = run_folder(run, "model", corner)
+    try:
+        return corner, model.read_parameters(os.path.join(folder, "model_parameters.json"))
+    except (OSError, model.ParameterError) as error:
+        raise PlotError(f"model at {corner}: {error}") from error
+
+
+def plot_linearity(run, out):
+    corner, parameters = worst_model_corner(run)
+    dnl, inl = converter.linearity(parameters)
+    codes = np.arange(1, dnl.size + 1)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    upper.plot(codes, dnl, linewidth=0.6, color="tab:blue")
+    upper.set_ylabel("DNL (LSB)")
+    lower.plot(codes, inl, linewidth=0.6, color="tab:red")
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("output code")
+    upper.set_title(f"10-bit linearity from the model, {corner}")
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_spectrum(run, out):
+    corner, parameters = worst_model_corner(run)
+    points = 4096
+    codes, cycles = converter.sine_record(parameters, points)
+    sndr, sfdr = converter.spectrum_figures(codes, cycles)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power_db = 10 * np.log10(power / power.max() + 1e-30)
+    frequency = np.arange(power.size) / points * backend.SAMPLE_RATE / 1e6
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(frequency, power_db, linewidth=0.5, color="tab:blue")
+    axes.set_ylim(-130, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_title(f"near-Nyquist sine from the model, {corner}\n"
+                   f"SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB, {points} points", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
 PLOTS = {
     "residue.png": plot_residue,
     "loop_gain.png": plot_loop,
+    "model_linearity.png": plot_linearity,
+    "model_spectrum.png": plot_spectrum,
 }
 
 

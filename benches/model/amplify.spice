@@ -17,7 +17,7 @@ rtup1 tup1_src tup1 {rtest}
 .control
 set num_threads=1
 set numdgt=10
-.include amplify_bias.spice
+.include ../amplify_bias.spice
 
 * the step and the phases, from the transient
 setplot tran1
