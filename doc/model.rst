@@ -51,6 +51,17 @@ amplify, added in quadrature:
 In the converter it is drawn as Gaussian noise from a numpy Generator with a fixed seed and added
 to the sampled input of the residue. The decisions see the input without noise.
 
+While they track, the top plates follow the input through the top-plate switch's resistance
+R_top and the summing node's total capacitance C_sum, a lag of tau_s = R_top C_sum. For the
+converter's sine of frequency f and amplitude A the array holds
+
+.. math::
+
+   \frac{A}{\sqrt{1 + (2 \pi f \tau_s)^2}} \sin(2 \pi f t + \varphi - \arctan 2 \pi f \tau_s)
+
+while the comparators decide on the input itself. The largest difference of the two is the
+tracking error, which the redundancy absorbs.
+
 Parameters
 ----------
 
@@ -90,6 +101,10 @@ Parameters
    * - thresholds_v
      - the 14 comparator thresholds, each bracketed within 1 mV
      - threshold search
+   * - sampling_tau_s
+     - tau_s: R_top, the real part of the impedance across each top-plate switch, times the
+       summing-node capacitance
+     - amplify run, the same 1 MHz charge at the sampling-phase bias
    * - sampled_noise_v, amplifier_noise_v
      - kT/C at the run's temperature and the .noise output from 100 kHz to 100 GHz, referred to
        the input
@@ -106,10 +121,10 @@ and is written in the run folder from the fragments in benches/model/.
 Amplify run (benches/model/amplify.spice)
    The amplify-phase assembly of benches/amplify.spice with unit 1 driven up in test mode during
    the second of six clocked cycles. The rest is the procedure of the stability and noise
-   benches (benches/model/amplify_bias.spice holds their bias transient and operating point):
+   benches (benches/amplify_bias.spice holds the bias transient and operating point of all three):
    the holds, the checks of the summing nodes (5 mV from VCMI) and the output common mode
    (10 mV from VCM), Tian's two injections, .noise without KLU, and the summing-node capacitance
-   at the sampling-phase bias.
+   and the top-plate switches' resistance at the sampling-phase bias.
 
 Threshold search (benches/model/thresholds.spice)
    The sub-ADC with the bias block, the amplifier on its bias lines and the clock generator at a
@@ -153,6 +168,9 @@ Figures
      - the differential loop from Tian's injections
    * - slew_v_per_us, settling_tau_ns, step_delay_ns, amplify_ns
      - the settling parameters
+   * - top_switch_ohm, sampling_tau_ps, tracking_error_mv
+     - R_top, the top plates' lag tau_s, and the tracking error of the full-scale near-Nyquist
+       sine
    * - noise_uv, sampled_noise_uv, amplifier_noise_uv
      - input-referred noise at the run's temperature, an estimate from .noise plus kT/C
    * - offset_mv
@@ -181,7 +199,8 @@ not.
 Limits of the model
 -------------------
 
-The model has no tracking bandwidth of the input switch and no aperture difference between the
-array and the comparators, so the near-Nyquist sine is sampled ideally. Comparator noise and the
-back end's own errors are left out. The amplifier's gain is its small-signal loop gain at the
+The tracking lag counts the top-plate switch alone. The input switches' share (R_on C_u, about a
+fifth of it) and the comparators' own preamplifier lag are left out, so the tracking error is
+the array's lag against an ideal comparator. Comparator noise and the back end's own errors are
+left out. The amplifier's gain is its small-signal loop gain at the
 amplify-phase operating point, so its drop at large output swings is not modelled.
