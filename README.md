@@ -180,6 +180,12 @@ Longer runs are make targets, and their results are recorded in doc/runs.rst, fa
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges |
 | `make mismatch-extremes` | the mismatch rows (array, subadc, testmode) at ss_1p08V_m40C and ff_1p32V_85C |
 | `make ramp` | the whole stage converting after a supply ramp from zero, at the five corners |
+| `make model-records` | the model bench at the five corners, then a 65536-point spectrum and the linearity of every code from each corner's model |
+| `make model-mismatch` | the model bench over fixed-seed mismatch samples at tt_1p20V_27C (SAMPLES, 10 by default) |
+
+`make sequencer-timing` reruns the sequencer's flow and writes its drive timing for the testmode
+bench, and `make datasheet RUN="..."` makes the datasheet's curves and characteristics table from
+the last sign-off run in build/signoff/stage, with RUN naming that run.
 
 `JOBS=N` sets how many runs go in parallel (2 by default).
 
