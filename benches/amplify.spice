@@ -120,12 +120,15 @@ xnextn voutn ntn nbn ph2 ph2e vcmi_next dvdd 0 nextstage
 
 * amplify-phase bias holds: open (1e15) in the transient, then 1 ohm in series with 1 TH, so the
 * operating point takes the transient's values while the holds stay open at every frequency of the
-* sweeps and the loops are read unloaded
+* sweeps and the loops are read unloaded. Each summing node keeps its own value, so the operating
+* point keeps the amplifier's offset under mismatch: with one common hold the loop was open at dc
+* and the output sat at a rail.
 rlsump sump lsump {hold_ohm} noisy=0
-lhsump lsump hsum 1e12
+lhsump lsump hsump 1e12
+vhsump hsump 0 {hold_sump}
 rlsumn sumn lsumn {hold_ohm} noisy=0
-lhsumn lsumn hsum 1e12
-vhsum hsum 0 {hold_sum}
+lhsumn lsumn hsumn 1e12
+vhsumn hsumn 0 {hold_sumn}
 rlcmfb cmfb_x lcmfb {hold_ohm} noisy=0
 lhcmfb lcmfb hcmfb 1e12
 vhcmfb hcmfb 0 {hold_cmfb}

@@ -3,14 +3,15 @@
 * refines
 option reltol=1e-3
 tran 0.1n 590n 0 1n
-let sum_mean = (v(sump) + v(sumn)) / 2
-meas tran hold_sum_tran find sum_mean at=586n
+meas tran hold_sump_tran find v(sump) at=586n
+meas tran hold_sumn_tran find v(sumn) at=586n
 meas tran hold_cmfb_tran find v(cmfb_x) at=586n
 
 * the operating point starts afresh in ph2 with the transient's held values: from the
 * transient's last state ngspice found one at ss and ff cold with the clock generator out of its
 * amplify state
-alterparam hold_sum = $&hold_sum_tran
+alterparam hold_sump = $&hold_sump_tran
+alterparam hold_sumn = $&hold_sumn_tran
 alterparam hold_cmfb = $&hold_cmfb_tran
 alterparam hold_ohm = 1
 alterparam clock_dc = 0

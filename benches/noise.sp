@@ -3,7 +3,7 @@ noise: input-referred noise of the stage, .noise of the amplify phase plus sampl
 * about the amplify-phase bias and the sampling noise from kT/C on the summing node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
 .param rsrc=50 rtest=100
-.param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
+.param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sump=0.37 hold_sumn=0.37 hold_cmfb={vdd-0.5}
 .param fstart=1e5 fstop=1e11 fcharge=1e6
 .csparam noise_start={fstart} noise_stop={fstop} charge_hz={fcharge} clock_high={dvdd}
 
@@ -19,7 +19,7 @@ vtup1 tup1 low 0
 set num_threads=1
 
 .include amplify_bias.spice
-let bias_sum_mv = 1000 * v(hsum)
+let bias_sum_mv = 500 * (v(hsump) + v(hsumn))
 let bias_vcmi_mv = 1000 * v(vcmi)
 let bias_cm_mv = 500 * (v(voutp) + v(voutn))
 let bias_vcm_mv = 1000 * v(vcm)

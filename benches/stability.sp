@@ -1,7 +1,7 @@
 stability: amplify-phase loops of the stage, Tian's probes at the amplifier outputs and the CMFB node
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
 .param rsrc=50 rtest=100
-.param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
+.param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sump=0.37 hold_sumn=0.37 hold_cmfb={vdd-0.5}
 
 .include nextstage.spice
 .include amplify.spice
@@ -15,7 +15,7 @@ vtup1 tup1 low 0
 set num_threads=1
 
 .include amplify_bias.spice
-let bias_sum_mv = 1000 * v(hsum)
+let bias_sum_mv = 500 * (v(hsump) + v(hsumn))
 let bias_vcmi_mv = 1000 * v(vcmi)
 let bias_cm_mv = 500 * (v(voutp) + v(voutn))
 let bias_vcm_mv = 1000 * v(vcm)

@@ -100,6 +100,61 @@ The settled start of the common-mode loop cut test mode's wait and the stability
 transients, and the clocks bench grew with the stage's own loads. No row lost a corner, sample or
 input.
 
+Runs of the model, the sequencer and the planted faults
+-------------------------------------------------------
+
+Lone ``signoff sim`` runs of one bench at the corners named, in work trees of their own, while
+the error model, the sequencer and the faults were built. Schematic cells with the extracted
+array; the model's figures come from the model built from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Bench
+     - Corner
+     - What it showed
+   * - sequencer
+     - tt_1p20V_27C
+     - failures 0 and reset_unknowns 0, about 20 CPU-s (mostly Verilator's build). On a patched
+       copy with the planted fault unit7_skipped, failures 24.
+   * - flow
+     - its own slow and fast Liberty corners
+     - setup slack 43.19 ns (slow) and 44.09 ns (fast), hold slack 0.218 ns (fast) and 0.85 ns
+       (slow), no route or antenna violation, about 115 CPU-s with two cores.
+       ``make sequencer-timing`` then gave 0.940 and 0.924 ns from PH1 to the latest drive,
+       0.395 and 0.301 ns edges and 11.7 fF on PH1, in 123 CPU-s.
+   * - testmode driven by the sequencer
+     - tt_1p20V_27C, samples 1 to 3 and 1 to 2
+     - with provisional drive timing, agreement 0.00012 to 0.00037 LSB and fitted gains 0.990
+       to 0.997; with the routed timing and PH1's load, 0.00027 and 0.0013 LSB, 0.991 and
+       1.001; about 90 CPU-s a run once ``xtrtol`` was 7 again (146 s before).
+   * - model
+     - tt_1p20V_27C, ss_1p08V_m40C, ff_1p32V_85C
+     - agreement 0.025, 0.025 and 0.043 LSB; SNDR 60.97, 61.21 and 60.66 dB; SFDR 84.4, 83.1
+       and 84.5 dB; loop gain 77.2, 80.1 and 70.5 dB; thresholds within 1.6, 1.5 and 2.8 mV of
+       nominal; 200 to 203 CPU-s a corner. Before the top plates' lag was added.
+   * - model with the top plates' lag
+     - tt_1p20V_27C
+     - agreement 0.025 LSB, SNDR 60.93 dB, SFDR 83.5 dB, R_top 48.9 ohm, sampling_tau_ps 71.5,
+       tracking error 1.12 mV; 211 CPU-s.
+   * - model with the planted fault topplate_switch_half_width
+     - tt_1p20V_27C
+     - R_top 110.8 ohm, sampling_tau_ps 158.4, tracking error 2.47 mV, summing-node parasitic
+       296 against 327 fF; agreement 0.011 LSB, SNDR 60.98 dB.
+   * - switches with the planted fault topplate_switch_half_width
+     - ss_1p08V_m40C
+     - ron_top_max_ohm 445.7 against the row's 200 ohm.
+   * - stability with candidate circuit faults
+     - ff_1p32V_85C, tt_1p20V_27C
+     - the amplifier's tail or one second-stage load at half width: no figure, the output
+       common mode 20 and 10 mV off VCM; the bias block's cascode reference at half width: every
+       row met at tt (79.9 deg, 77 dB); one Miller capacitor at half width: 61.6 deg at
+       ff_1p32V_85C.
+   * - stability and noise with the bias block shared with the model
+     - tt_1p20V_27C
+     - 79.7728 deg and 77.231 dB as before; noise 155.97 uV at 85 C.
+
 Runs while designing
 --------------------
 

@@ -2,7 +2,7 @@
 * test-mode step in its second cycle, then the loop, the noise and the summing-node capacitance
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
 .param rsrc=50 rtest=100
-.param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sum=0.37 hold_cmfb={vdd-0.5}
+.param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sump=0.37 hold_sumn=0.37 hold_cmfb={vdd-0.5}
 .csparam clock_high={dvdd}
 
 .include ../nextstage.spice
@@ -24,7 +24,7 @@ setplot tran1
 set filetype=binary
 write amplify_step.raw v(voutp) v(voutn) v(ck2) v(ph2e) v(vrefp) v(vrefn)
 setplot op1
-let bias_sum_mv = 1000 * v(hsum)
+let bias_sum_mv = 500 * (v(hsump) + v(hsumn))
 let bias_vcmi_mv = 1000 * v(vcmi)
 let bias_cm_mv = 500 * (v(voutp) + v(voutn))
 let bias_vcm_mv = 1000 * v(vcm)
