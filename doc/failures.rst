@@ -434,3 +434,12 @@ Bias slips in the amplifier stop the stability deck
    Miller capacitor at half its width took the phase margin from 76.5 to 61.6 deg at ff_1p32V_85C
    and failed nothing. The planted fault is the top-plate switch at half its width, which the
    switches bench catches at ss_1p08V_m40C (445.7 ohm against 200).
+
+One hold for both summing nodes
+   ``make model-mismatch`` stopped at every one of ten samples: the amplify-phase operating point
+   put the output common mode 42 to 49 mV above VCM and the output 1.1 V apart, and stability
+   did the same over mismatch samples. The operating point held both summing nodes at one
+   common value, so under mismatch the amplifier's input offset met an open loop at dc. Each
+   summing node is now held at its own value from the bias transient. Over two samples at
+   tt_1p20V_27C the output common mode then sat at 602.4 and 597.6 mV, the output 47 and 58 mV
+   apart, and the phase margin was 79.2 to 80.0 deg; the nominal figures did not change.
