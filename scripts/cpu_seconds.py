@@ -1,8 +1,9 @@
 """CPU seconds of a sign-off run, bench by bench, from its run folders.
 
-Each folder SPEC/BENCH/CORNER (and SPEC/BENCH/CORNER/SAMPLE) holds run.sp, written when the run
-starts, and its logs, written until it ends. With one single-threaded ngspice a core, the span
-from run.sp to the last log is the CPU time of that run.
+Each folder SPEC/BENCH/CORNER (and SPEC/BENCH/CORNER/SAMPLE) holds run.sp, or command.log.cmd for
+a command bench, written when the run starts, and its logs, written until it ends. With one
+single-threaded ngspice a core, the span from the start to the last log is the CPU time of that
+run.
 
 Usage: python3 scripts/cpu_seconds.py build/signoff/stage/spec [more spec folders]
 """
@@ -18,20 +19,24 @@ class RunFolderError(ValueError):
     pass
 
 
+STARTS = ("run.sp", "command.log.cmd")
+
+
 def run_span(folder):
-    start = os.path.join(folder, "run.sp")
-    if not os.path.isfile(start):
-        raise RunFolderError(f"{folder} has no run.sp")
+    starts = [os.path.join(folder, name) for name in STARTS if os.path.isfile(os.path.join(folder, name))]
+    if len(starts) != 1:
+        raise RunFolderError(f"{folder} has {len(starts)} of run.sp and command.log.cmd, not one")
     logs = glob.glob(os.path.join(folder, "*.log"))
     if not logs:
         raise RunFolderError(f"{folder} has no log")
-    return max(os.path.getmtime(log) for log in logs) - os.path.getmtime(start)
+    return max(os.path.getmtime(log) for log in logs) - os.path.getmtime(starts[0])
 
 
 def bench_seconds(spec_folder):
     """Seconds and run count of each bench below one spec folder."""
     totals = defaultdict(lambda: [0.0, 0])
-    starts = glob.glob(os.path.join(spec_folder, "**", "run.sp"), recursive=True)
+    starts = [path for name in STARTS
+              for path in glob.glob(os.path.join(spec_folder, "**", name), recursive=True)]
     if not starts:
         raise RunFolderError(f"no run folder below {spec_folder}")
     for start in starts:

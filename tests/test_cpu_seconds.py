@@ -7,11 +7,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import cpu_seconds  # noqa: E402
 
 
-def make_run(folder, start, end, log="run.log"):
+def make_run(folder, start, end, log="run.log", first="run.sp"):
     os.makedirs(folder)
-    open(os.path.join(folder, "run.sp"), "w").close()
+    open(os.path.join(folder, first), "w").close()
     open(os.path.join(folder, log), "w").close()
-    os.utime(os.path.join(folder, "run.sp"), (start, start))
+    os.utime(os.path.join(folder, first), (start, start))
     os.utime(os.path.join(folder, log), (end, end))
 
 
@@ -42,3 +42,18 @@ def test_folder_without_log_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert cpu_seconds.main([str(tmp_path)]) == 1
+
+
+def test_command_bench_starts_at_its_command_file(tmp_path):
+    make_run(tmp_path / "model" / "tt", 1000, 1210, log="command.log", first="command.log.cmd")
+    make_run(tmp_path / "convert" / "tt", 1000, 1300)
+    result = cpu_seconds.bench_seconds(str(tmp_path))
+    assert result["model"] == [pytest.approx(210), 1]
+    assert result["convert"] == [pytest.approx(300), 1]
+
+
+def test_folder_with_both_starts_fails(tmp_path):
+    make_run(tmp_path / "model" / "tt", 1000, 1210, log="command.log", first="command.log.cmd")
+    open(tmp_path / "model" / "tt" / "run.sp", "w").close()
+    with pytest.raises(cpu_seconds.RunFolderError):
+        cpu_seconds.bench_seconds(str(tmp_path))
