@@ -5,22 +5,11 @@ import os
 
 import pytest
 
+from netlist_lines import logical_lines
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARENTS = ["spice/stage.spice", "spice/subadc.spice"]
 KIT_DEVICES = {"cap_cmim": 2, "rppd": 3, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4}
-
-
-def logical_lines(path):
-    lines = []
-    for raw in open(path):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def subckts(path):

@@ -3,6 +3,8 @@
 import os
 import re
 
+from netlist_lines import logical_lines
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PINS = ["test"] + [f"tup{unit}" for unit in range(1, 9)] + [f"tdn{unit}" for unit in range(1, 9)]
 
@@ -12,16 +14,7 @@ def read(path):
 
 
 def deck_lines():
-    lines = []
-    for raw in read("benches/testmode.sp").splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    return logical_lines(os.path.join(ROOT, "benches/testmode.sp"))
 
 
 def instance(name):
