@@ -12,6 +12,8 @@ from . import backend, model
 CODES = 2**backend.BITS
 SEED = 20261222
 FULL_SCALE_SINE = backend.FULL_SCALE / 2 - backend.LSB
+# the ramp runs this far past both ends, so that an offset of a few LSB still reaches the end codes
+RAMP_MARGIN_LSB = 16
 
 
 def convert(p, vin, rng=None, held=None):
@@ -30,9 +32,9 @@ def linearity(p, points_per_lsb=64):
     A code's lower transition is the first ramp input at which the output reaches it, so a stage
     transition that steps the output back counts as one wide code.
     """
-    count = CODES * points_per_lsb
+    count = (CODES + 2 * RAMP_MARGIN_LSB) * points_per_lsb
     step = backend.LSB / points_per_lsb
-    vin = -backend.FULL_SCALE / 2 - backend.LSB + (np.arange(count + 2 * points_per_lsb) + 0.5) * step
+    vin = -backend.FULL_SCALE / 2 - RAMP_MARGIN_LSB * backend.LSB + (np.arange(count) + 0.5) * step
     reached = np.maximum.accumulate(convert(p, vin))
     if reached[0] != 0 or reached[-1] != CODES - 1:
         raise ValueError("the ramp does not reach both end codes")

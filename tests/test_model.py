@@ -208,3 +208,11 @@ def test_lagging_array_keeps_a_full_scale_sine_within_the_redundancy():
     p = model.ideal_parameters(sampling_tau_s=0.2e-9)
     sndr, _ = converter.dynamic_figures(p)
     assert sndr == pytest.approx(61.96, abs=0.2)
+
+
+def test_linearity_reaches_both_end_codes_with_an_offset():
+    # an output offset of 3 LSB at the input moves every code, not the widths
+    p = model.ideal_parameters(offset_v=3 * backend.LSB * backend.STAGE_GAIN)
+    dnl, inl = converter.linearity(p, points_per_lsb=16)
+    assert backend.worst_abs(dnl) < 0.1
+    assert backend.worst_abs(inl) < 0.1
