@@ -211,6 +211,102 @@ own, while the design changed; the figures are those of that run, not of the sig
 Records
 -------
 
+Records of the model
+~~~~~~~~~~~~~~~~~~~~
+
+``make model-mismatch`` (ten fixed-seed samples at tt_1p20V_27C, four runs in parallel) first
+stopped at every sample: the amplify-phase operating point held both summing nodes at one value,
+so the amplifier's offset drove its output to a rail (doc/failures.rst). With each summing node
+held at its own value it ran again, 17 minutes and 3,780 CPU seconds for the nominal run and ten
+samples. Samples 1, 3 and 9 then stopped in the model's linearity ramp, which reached only 1 LSB
+past full scale while their offsets moved the codes further; the ramp now runs 16 LSB past both
+ends. The other seven finished with agreement_lsb of 0.95, 2.4 and 62.6 to 68.0 LSB, which is no
+figure of the model: each block deck draws its own mismatch, so the model's thresholds are not
+those of the whole-stage run, and an input 4 mV from a threshold changes its code there.
+
+The model's own figures of each sample, from ``python3 -m emmer.converter`` on the samples'
+model_parameters.json with a 65536-point spectrum and 1024 ramp points an LSB, after the ramp
+was widened:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - SNDR (dB)
+     - SFDR (dB)
+     - DNL (LSB)
+     - INL (LSB)
+     - Gain error (%)
+   * - nominal
+     - 60.91
+     - 87.86
+     - 0.009
+     - 0.012
+     - -0.014
+   * - 1
+     - 59.22
+     - 72.58
+     - 0.084
+     - 0.145
+     - -0.014
+   * - 2
+     - 60.64
+     - 73.90
+     - 0.111
+     - 0.206
+     - 0.066
+   * - 3
+     - 59.66
+     - 73.47
+     - 0.065
+     - 0.098
+     - 0.000
+   * - 4
+     - 60.37
+     - 80.80
+     - 0.075
+     - 0.066
+     - -0.025
+   * - 5
+     - 60.18
+     - 77.69
+     - 0.132
+     - 0.086
+     - 0.097
+   * - 6
+     - 60.84
+     - 79.23
+     - 0.111
+     - 0.157
+     - -0.058
+   * - 7
+     - 60.90
+     - 81.01
+     - 0.097
+     - 0.157
+     - 0.100
+   * - 8
+     - 60.87
+     - 82.30
+     - 0.050
+     - 0.099
+     - 0.005
+   * - 9
+     - 59.96
+     - 77.83
+     - 0.105
+     - 0.083
+     - 0.025
+   * - 10
+     - 60.66
+     - 76.83
+     - 0.183
+     - 0.247
+     - -0.232
+
+Every sample met the stretch rows' 57 and 70 dB through the model. Sample 10's gain error of
+-0.23 % adds 0.15 LSB of DNL at every stage transition.
+
 Records after the booster change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
