@@ -247,6 +247,19 @@ Curves
    Loop gain and phase of the amplify-phase differential loop at tt_1p20V_27C, from the
    stability bench of the same sign-off run (schematic cells with the extracted array).
 
+.. figure:: model_linearity.png
+
+   DNL and INL of the 10-bit converter made of the stage and an ideal back end, from the model
+   at the corner where its SNDR is lowest, with the parameters that the model bench of the same
+   sign-off run took from its block simulations. Without mismatch the stage adds little of
+   either. The same model over ten mismatch samples gave up to 0.18 LSB of DNL and 0.25 LSB of
+   INL (doc/runs.rst, records of the model).
+
+.. figure:: model_spectrum.png
+
+   Spectrum of a full-scale sine near fs/2 through the same model, 4096 points with its seeded
+   noise.
+
 Layout
 ------
 
