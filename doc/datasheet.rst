@@ -227,7 +227,9 @@ rising edge of PH1, so no DAC input moves while ph2 is asserted.
 Electrical characteristics
 --------------------------
 
-The table gives each row of the specification and of the project over the corners, with
+Every figure of this section and of the curves below comes from the clean-clone sign-off run of
+commit 56c907a on 2026-12-22 (doc/runs.rst), unless its caption names another run. The table
+gives each row of the specification and of the project over the corners, with
 mismatch samples where the row has them. Min and Max are over every corner and sample that the
 row runs, Typ is the value at tt_1p20V_27C. Source says whether the figure comes from the model,
 the schematic cells with the extracted array, or the schematic alone.

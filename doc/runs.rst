@@ -4,37 +4,98 @@ Record of runs
 The unit-capacitor array is drawn (layout/array.tcl) and extracted with capacitance only, and
 every bench of the stage simulates that extracted array. Every other cell is simulated from its
 xschem schematic with estimated wire loads, and the parents are hand-written. A figure below is
-therefore "extracted array" where it depends on the array and "schematic" for the rest; none
-comes from a model, because the error model is not built yet.
+therefore "extracted array" where it depends on the array, "schematic" for the rest, and
+"model" where the error model computed it from its block simulations.
 
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit 69b6a38, with an empty HOME and CI=true, on
-2026-12-22, on a machine with 8 cores and no other runs. ``make test`` passed its 79 tests, and
-``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS match, the
-ratio row met (0.00434 to 0.00528 %) and the planted layout fault caught.
-``signoff run signoff/stage.toml`` ended in SIGNOFF OPEN: 31 of its 37 rows met, and the six
-that failed are the error model's and the sequencer's, which are not built and stand in
-signoff/pending; the planted unit-logic fault failed random_function (96 LSB) as it must.
-``.ci/run`` took 15.3 minutes and exited 0. The README's tables hold its figures, which are the
-same to the last printed digit as those of the run of commit 698e6fd before it (15.8 minutes,
-5,848 CPU seconds); between the two the stability and noise decks took their settled start from
-the shared amplify.spice instead of a copy each. The commits after it change only documents.
+``bash .ci/run`` in a fresh clone of commit 56c907a beside the shared folder, with an empty HOME
+and CI=true, on 2026-12-22, on a machine with 8 cores and no other runs. ``make test`` passed
+its 164 tests. ``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS
+match, the ratio row met and the planted layout fault caught. ``signoff run signoff/stage.toml``
+ended in SIGNOFF PASS: all 37 rows met at their corners and samples, the stretch rows sndr
+(60.63 dB at worst, ff_1p32V_85C) and sfdr (83.54 dB at worst, tt_1p20V_27C) printed, and the
+three planted faults caught: unit3_references_swapped by random_function (96 LSB),
+topplate_switch_half_width by topplate_switch (445.66 ohm at ss_1p08V_m40C) and unit7_skipped
+by logic_bench (24 failures). ``.ci/run`` took 18.8 minutes and exited 0. The README's tables
+and the datasheet's characteristics (doc/characteristics.rst, generated from this run's
+values) hold its figures. The commits after it change documents, the generated datasheet
+figures, and the datasheet table's generator and its tests.
 
-Two earlier clean-clone runs of this session failed. The first (commit a916364) stopped convert
-at ff_1p32V_m40C and aperture at ss_1p08V_m40C with a step too small on VDD; the second (commit
-f426347, abstol 1e-10 in the conversion decks) stopped aperture at ss_1p08V_m40C in the same
-way. doc/failures.rst has the cause and the fix.
+The model's figures at the five corners, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Agreement (LSB)
+     - SNDR (dB)
+     - SFDR (dB)
+     - Loop gain (dB)
+     - Crossover (MHz)
+     - Slew (V/us)
+     - Noise (uV)
+     - Sampling lag (ps)
+   * - tt_1p20V_27C
+     - 0.025
+     - 60.93
+     - 83.54
+     - 77.2
+     - 56.2
+     - 99.9
+     - 141.3
+     - 71.5
+   * - ss_1p08V_m40C
+     - 0.025
+     - 61.13
+     - 84.49
+     - 80.1
+     - 40.2
+     - 58.1
+     - 118.0
+     - 146.8
+   * - ss_1p08V_85C
+     - 0.040
+     - 60.87
+     - 85.35
+     - 73.3
+     - 42.7
+     - 77.8
+     - 147.1
+     - 83.1
+   * - ff_1p32V_m40C
+     - 0.020
+     - 61.04
+     - 84.47
+     - 80.4
+     - 75.6
+     - 131.0
+     - 132.9
+     - 68.2
+   * - ff_1p32V_85C
+     - 0.043
+     - 60.63
+     - 83.58
+     - 70.5
+     - 74.6
+     - 156.4
+     - 168.1
+     - 48.2
+
+The noise here is at the corner's own temperature; the noise row runs each process corner at
+85 C. Every model run took the stage code of all nine inputs the same as the transistors.
 
 CPU time
 --------
 
-Each figure is the span from a run folder's run.sp to its last log, summed over the folders of
-the sign-off run above by ``python3 scripts/cpu_seconds.py``; eight single-threaded ngspice runs
-shared the machine, so a lone run is somewhat faster. The whole ``.ci/run``, builds and tests
-included, used 5,488 CPU seconds (user and system time from ``time``), about 46 minutes on a
-2-core machine.
+Each figure is the span from a run folder's start (run.sp, or command.log.cmd for a command
+bench) to its last log, summed over the folders of the sign-off run above by
+``python3 scripts/cpu_seconds.py``; eight single-threaded runs shared the machine, so a lone run
+is somewhat faster. The flow runs OpenROAD on two cores and the sequencer bench builds with two
+Verilator jobs, so their spans count less than their CPU. The whole ``.ci/run``, builds and tests
+included, used 7,054 CPU seconds (user and system time from ``time``), about 59 minutes on a
+2-core machine against CI's 120.
 
 .. list-table::
    :header-rows: 1
@@ -45,60 +106,72 @@ included, used 5,488 CPU seconds (user and system time from ``time``), about 46 
      - In the run before
    * - convert
      - 5 corners
+     - 1523
      - 1316
-     - 1982
    * - subadc
      - 30 (10 samples at three corners)
+     - 1485
      - 1429
-     - 1537
+   * - model
+     - 5 corners
+     - 1088
+     - not built
    * - testmode
      - 10 samples
+     - 1013
      - 1021
-     - 1823
    * - aperture
      - 2 corners
+     - 360
      - 336
-     - 375
    * - clocks
      - 5 corners
+     - 357
      - 315
-     - 99
    * - startup
      - 10 (two ramps at five corners)
+     - 218
      - 250
-     - 267
    * - random
      - 1 (tt)
+     - 212
      - 217
-     - 245
    * - stability
      - 5 corners
+     - 212
      - 193
-     - 625
    * - noise
      - 3 corners at 85 C
+     - 125
      - 128
-     - 369
+   * - flow
+     - 1
+     - 102
+     - not built
    * - switches
      - 5 corners
+     - 31
      - 35
-     - 32
+   * - sequencer
+     - 1
+     - 13
+     - not built
    * - array (stage, 10 samples, and signoff/array.toml, 3 corners)
      - 13
      - 5
-     - 8
-   * - planted fault unit3_references_swapped (random at tt; convert before)
-     - 1
+     - 5
+   * - planted faults: unit3_references_swapped (random at tt), topplate_switch_half_width
+       (switches, 5 corners), unit7_skipped (sequencer), feedback_plate_under_finger (array)
+     - 10
+     - 287
      - 226
-     - 324
    * - total
      -
+     - 7030
      - 5472
-     - 7686
 
-The settled start of the common-mode loop cut test mode's wait and the stability and noise
-transients, and the clocks bench grew with the stage's own loads. No row lost a corner, sample or
-input.
+The model, the flow and the sequencer added about 1,200 seconds; convert's 207 more seconds
+came from sharing the machine with them.
 
 Runs of the model, the sequencer and the planted faults
 -------------------------------------------------------
@@ -213,6 +286,56 @@ Records
 
 Records of the model
 ~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m emmer.converter`` on the five model_parameters.json of the sign-off run above, with
+a 65536-point spectrum and every code's linearity at 1024 ramp points an LSB (the second step of
+``make model-records``, whose first step would have run the model bench again):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR (dB)
+     - SFDR (dB)
+     - DNL (LSB)
+     - INL (LSB)
+     - Gain error (%)
+     - Tracking error (mV)
+   * - tt_1p20V_27C
+     - 60.91
+     - 87.86
+     - 0.009
+     - 0.012
+     - -0.014
+     - 1.12
+   * - ss_1p08V_m40C
+     - 61.20
+     - 86.32
+     - 0.007
+     - 0.009
+     - -0.010
+     - 2.30
+   * - ss_1p08V_85C
+     - 60.83
+     - 88.29
+     - 0.014
+     - 0.018
+     - -0.022
+     - 1.30
+   * - ff_1p32V_m40C
+     - 61.03
+     - 87.45
+     - 0.007
+     - 0.008
+     - -0.010
+     - 1.07
+   * - ff_1p32V_85C
+     - 60.57
+     - 88.43
+     - 0.020
+     - 0.026
+     - -0.030
+     - 0.76
 
 ``make model-mismatch`` (ten fixed-seed samples at tt_1p20V_27C, four runs in parallel) first
 stopped at every sample: the amplify-phase operating point held both summing nodes at one value,

@@ -26,19 +26,17 @@ class TableError(ValueError):
 
 
 def read_rows(config):
-    """Every [[spec]] of a configuration and of the files it includes, in order."""
+    """Every [[spec]] of the files that a configuration includes, then its own."""
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config}: {error}") from error
+    included = data.get("include", [])
     rows = []
-    paths = [config]
-    while paths:
-        path = paths.pop(0)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"{path}: {error}") from error
-        included = data.get("include", [])
-        paths.extend([included] if isinstance(included, str) else included)
-        rows.extend(data.get("spec", []))
+    for path in [included] if isinstance(included, str) else included:
+        rows.extend(read_rows(path))
+    rows.extend(data.get("spec", []))
     if not rows:
         raise TableError(f"{config}: no rows")
     return rows

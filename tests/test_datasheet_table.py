@@ -56,3 +56,12 @@ def test_garbled_values_fail(tmp_path):
         sheet.read_values(str(path))
     with pytest.raises(sheet.TableError):
         sheet.read_values(str(tmp_path / "none.csv"))
+
+
+def test_included_rows_come_first(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "locked"\nfigure = "a.b"\nmax = 1\n')
+    (tmp_path / "config.toml").write_text(
+        f'include = "{tmp_path / "limits.toml"}"\n[[spec]]\nname = "own"\nfigure = "a.c"\nmax = 1\n')
+    assert [row["name"] for row in sheet.read_rows(str(tmp_path / "config.toml"))] == ["locked", "own"]
+    with pytest.raises(sheet.TableError):
+        sheet.read_rows(str(tmp_path / "none.toml"))

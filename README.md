@@ -29,34 +29,42 @@ VREFP, VREFN, VCM --> unit switches, CMFB, shield       VREFP_LADDER, VREFN_LADD
 
 ## Results
 
-Every figure below is from one run of `.ci/run` in a clean clone on 2026-12-22, which ran
-`signoff run` on signoff/array.toml and signoff/stage.toml. The array is drawn and extracted
-(capacitance only), and every bench of the stage simulates it; the other cells are xschem
-schematics with estimated wire loads. signoff calls the stage's rows "met on the schematic"
-for that reason, even where the array in them is extracted. Corners are tt_1p20V_27C,
-ss_1p08V_m40C, ss_1p08V_85C, ff_1p32V_m40C and ff_1p32V_85C; rows with mismatch ran 10
-fixed-seed samples of the kit's mismatch models at tt_1p20V_27C, and subadc_budget also at
-ss_1p08V_m40C and ff_1p32V_85C.
+Every figure below is from one run of `.ci/run` in a clean clone of commit 56c907a on 2026-12-22,
+which ran `signoff run` on signoff/array.toml and signoff/stage.toml; both ended in SIGNOFF PASS.
+The array is drawn and extracted (capacitance only), and every bench of the stage simulates it;
+the other cells are xschem schematics with estimated wire loads, so signoff calls the stage's
+rows "met on the schematic" even where the array in them is extracted. The model's rows come
+from the error model, built from block simulations of the same cells at the same corner. Corners
+are tt_1p20V_27C, ss_1p08V_m40C, ss_1p08V_85C, ff_1p32V_m40C and ff_1p32V_85C; rows with mismatch
+ran 10 fixed-seed samples of the kit's mismatch models at tt_1p20V_27C, and subadc_budget also at
+ss_1p08V_m40C and ff_1p32V_85C. doc/datasheet.rst gives every row with its least, typical and
+greatest value.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| 10-bit output error, stage and ideal back end, typical | 1 LSB | 1 LSB | tt_1p20V_27C | met (see below) |
-| 10-bit output error, every corner | 1 LSB | 1 LSB | ss_1p08V_85C | met (see below) |
-| residue error at the end of amplify, input-referred, extracted array | 0.5 LSB | 0.052 LSB | ff_1p32V_85C | met |
-| differential loop phase margin | 55 deg | 76.5 deg | ff_1p32V_85C | met |
-| common-mode loop phase margin | 55 deg | 81.0 deg | ff_1p32V_85C | met |
-| stage-induced DNL, step errors of the extracted array | 0.5 LSB | 0.219 LSB | tt, sample 3 | met |
-| sub-ADC threshold error | 25 mV | 12.5 mV | tt, sample 2 | met |
-| input-referred noise at 85 C (.noise estimate plus kT/C of the extracted array) | 200 uV | 168.8 uV | ff_1p32V_85C | met |
-| power while converting | 4 mW | 1.94 mW | tt_1p20V_27C | met |
-| test-mode unit errors against the extracted array's capacitances | 0.05 LSB | 0.0009 LSB | tt, sample 2 | met |
-| bias start-up after a 1 us or 100 us supply ramp, loaded by the whole stage | 5 us | 2.59 us | ss_1p08V_m40C, 1 us | met |
-| error model against the transistors | 0.25 LSB | | | not built |
-| sequencer bench, reset test, slack and routing | | | | not built |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| 10-bit output error, stage and ideal back end, typical | 1 LSB | 0 LSB | tt_1p20V_27C | schematic, extracted array | met |
+| 10-bit output error, every corner | 1 LSB | 1 LSB | ss_1p08V_85C | schematic, extracted array | met (see below) |
+| residue error at the end of amplify, input-referred | 0.5 LSB | 0.052 LSB | ff_1p32V_85C | schematic, extracted array | met |
+| differential loop phase margin | 55 deg | 76.5 deg | ff_1p32V_85C | schematic, extracted array | met |
+| common-mode loop phase margin | 55 deg | 81.0 deg | ff_1p32V_85C | schematic, extracted array | met |
+| stage-induced DNL, step errors of the extracted array | 0.5 LSB | 0.219 LSB | tt, sample 3 | extracted array | met |
+| sub-ADC threshold error | 25 mV | 12.5 mV | tt, sample 2 | schematic | met |
+| input-referred noise at 85 C (.noise estimate plus kT/C) | 200 uV | 168.8 uV | ff_1p32V_85C | schematic, extracted array | met |
+| power while converting | 4 mW | 1.94 mW | tt_1p20V_27C | schematic, extracted array | met |
+| test-mode unit errors against the array's capacitances | 0.05 LSB | 0.0013 LSB | tt, sample 1 | schematic, extracted array | met |
+| bias start-up after a 1 us or 100 us supply ramp | 5 us | 2.59 us | ss_1p08V_m40C, 1 us | schematic | met |
+| model residue against the transistors | 0.25 LSB | 0.043 LSB | ff_1p32V_85C | model against schematic | met |
+| SNDR, near-Nyquist sine (stretch) | 57 dB | 60.6 dB | ff_1p32V_85C | model | met |
+| SFDR, near-Nyquist sine (stretch) | 70 dB | 83.5 dB | tt_1p20V_27C | model | met |
+| sequencer bench failures | 0 | 0 | | RTL | met |
+| sequencer outputs unknown after reset | 0 | 0 | | RTL | met |
+| sequencer setup slack, slow and fast, 5 % derate | 0 ns | 43.19 ns | slow | routed netlist | met |
+| sequencer hold slack, slow and fast, 5 % derate | 0 ns | 0.218 ns | fast | routed netlist | met |
+| sequencer routing and antenna violations | 0 | 0 | | routed netlist | met |
 
-The output error of 1 LSB comes from the input at -499 mV, 0.02 LSB of the 10-bit scale from a
-code boundary: an output offset of 0.2 mV, 0.025 LSB at the input, moves it across. The residue
-error row removes the common offset, and its worst is 0.052 LSB.
+The output error of 1 LSB at ss_1p08V_85C comes from the input at -499 mV, 0.02 LSB of the
+10-bit scale from a code boundary: an output offset of 0.2 mV, 0.025 LSB at the input, moves it
+across. The residue error row removes the common offset, and its worst is 0.052 LSB.
 
 The project's own rows, from the same run:
 
@@ -65,32 +73,36 @@ The project's own rows, from the same run:
 | residue error, design margin | 0.35 LSB | 0.052 LSB | ff_1p32V_85C | met |
 | noise, design margin | 180 uV | 168.8 uV | ff_1p32V_85C | met |
 | differential and common-mode phase margins, design margin | 60 deg | 76.5 deg | ff_1p32V_85C | met |
-| aperture margin, near-Nyquist sine | 25.75 mV | 26.05 mV | ff_1p32V_85C | met |
+| aperture margin, near-Nyquist sine | 25.75 mV | 26.05 mV | ff_1p32V_85C | met, not closed (below) |
 | held residue against the output before the next stage samples | 0.05 LSB | 0.014 LSB | ff_1p32V_m40C | met |
 | DAC release after the next stage's input switch is off | 0.1 ns | 0.32 ns | ff_1p32V_85C | met |
 | sub-ADC threshold error over 10 samples at three corners | 18 mV | 13.5 mV | ff_1p32V_85C, sample 2 | met |
 | output error over 24 seeded random inputs | 1 LSB | 0 LSB | tt_1p20V_27C | met |
 | residue error over the seeded random inputs | 0.5 LSB | 0.039 LSB | tt_1p20V_27C | met |
-| fitted test-mode gain | 0.95 to 1.05 | 0.988 | tt, sample 2 | met |
+| fitted test-mode gain | 0.95 to 1.05 | 0.991 | tt, sample 2 | met |
 | input switch on-resistance | 480 ohm | 315 ohm | ss_1p08V_85C | met |
 | reference and common-mode switch on-resistance | 3200 ohm | 1610 ohm | ss_1p08V_m40C | met |
 | feedback switch on-resistance | 3000 ohm | 794 ohm | ss_1p08V_m40C | met |
-| top-plate switch on-resistance | 200 ohm | 183 ohm | ss_1p08V_m40C | met |
-| bootstrap gate oxide over DVDD | 1.01 | 1.008 | ss_1p08V_m40C | met |
+| top-plate switch on-resistance | 200 ohm | 183 ohm | ss_1p08V_m40C | met, not closed (below) |
+| bootstrap gate oxide over DVDD | 1.01 | 1.008 | ss_1p08V_m40C | met, not closed (below) |
 | ph2e ahead of ph2 | 0.5 ns | 0.80 ns | ff_1p32V_85C | met |
 | non-overlap of ph1 and ph2 | 1 ns | 1.17 ns | ff_1p32V_m40C | met |
 | next stage's PH2 ahead of the DAC release | 0.3 ns | 0.44 ns | ff_1p32V_85C | met |
-| largest unit-to-feedback ratio error of the extracted array, no mismatch (signoff/array.toml) | 0.15 % | 0.005 % | ff_1p32V_85C | met |
+| largest unit-to-feedback ratio error of the extracted array, no mismatch (signoff/array.toml) | 0.15 % | 0.0053 % | ff_1p32V_85C | met |
 
 The aperture margin is met by 0.3 mV at ff_1p32V_85C, and the bench locates the code change
 only to half of its 4.8 mV step, so it is not a closed margin; the bootstrap's oxide row is met
-by 0.2 % and the top-plate switch by 9 %, and neither is a closed margin either. The drawn array
-passes DRC and LVS with zero errors (SIGNOFF PASS for signoff/array.toml), and its planted layout
-fault was caught. The clocks bench loads every phase with the stage's own cells, and the planted
-unit-logic fault was caught by random_function (96 LSB). The stage's verdict is SIGNOFF OPEN: what
-failed is the error model and the sequencer, which are not built, and stands in signoff/pending
-with the other open items. The whole CI took 5,488 CPU seconds (doc/runs.rst records each
-bench's share and the longer runs of the make targets).
+by 0.2 % and the top-plate switch by 9 %, and neither is a closed margin either. All three stand
+in signoff/pending (thin-margins). The three planted faults of the stage were caught:
+unit3_references_swapped by random_function (96 LSB), topplate_switch_half_width by
+topplate_switch (445.66 ohm at ss_1p08V_m40C; the same slip moves the model's sampling lag at
+tt_1p20V_27C from 71.5 to 158.4 ps) and unit7_skipped by logic_bench (24 failures); the array's
+planted layout fault was caught by unit_ratio. signoff/pending lists what the review of the
+drawn stage found open: the array's enclosure on TopMetal2 and its centroid, test mode against
+the extracted couplings, a realistic layout fault, the comparators' common-mode range, the
+sub-ADC bench's loads, the amplifier's inner loops and common-mode gain, and a conversion deck
+that stopped on other inputs. The whole CI took 7,054 CPU seconds, about 59 minutes on a 2-core
+machine (doc/runs.rst gives each bench's share).
 
 ## Ports
 
