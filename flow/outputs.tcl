@@ -1,10 +1,5 @@
 # PH1 to each drive of the stage, both edges, at one corner without derate, and the load on PH1
-read_liberty $::env(SEQUENCER_LIBERTY)
-read_verilog $::env(SEQUENCER_RESULTS)/6_final.v
-link_design sequencer
-read_sdc $::env(SEQUENCER_RESULTS)/6_final.sdc
-read_spef $::env(SEQUENCER_RESULTS)/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load_routed.tcl]
 
 report_parasitic_annotation
 report_checks -to [get_ports {test tup[*] tdn[*]}] -path_delay max -group_path_count 100 \

@@ -1,10 +1,5 @@
 # one Liberty corner alone, with the routed parasitics
-read_liberty $::env(SEQUENCER_LIBERTY)
-read_verilog $::env(SEQUENCER_RESULTS)/6_final.v
-link_design sequencer
-read_sdc $::env(SEQUENCER_RESULTS)/6_final.sdc
-read_spef $::env(SEQUENCER_RESULTS)/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load_routed.tcl]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
