@@ -21,7 +21,10 @@ topplate_switch_half_width by topplate_switch (445.66 ohm at ss_1p08V_m40C) and 
 by logic_bench (24 failures). ``.ci/run`` took 18.8 minutes and exited 0. The README's tables
 and the datasheet's characteristics (doc/characteristics.rst, generated from this run's
 values) hold its figures. The commits after it change documents, the generated datasheet
-figures, and the datasheet table's generator and its tests.
+figures, the datasheet table's generator and its tests, and the flow's two timing scripts,
+which now source one loader of the routed design. In a fresh clone of the last of them, with an
+empty HOME, ``make test`` passed its 165 tests and the sequencer and flow benches gave the same
+figures (0 failures, 0 unknowns, 43.188 and 0.218 ns of slack, no violation).
 
 The model's figures at the five corners, from the same run:
 
