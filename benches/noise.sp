@@ -82,31 +82,13 @@ noise v(voutp, voutn) vprp dec 20 $&noise_start $&noise_stop
 let amplify_uv = 1e6 * onoise_total / $gain
 set amplify = "$&amplify_uv"
 
-* summing-node capacitance at the sampling-phase bias: CLK high, a differential ac charge through
-* the top-plate switches' VCMI paths
-alterparam clock_dc = $&clock_high
-reset
-alter vqp acmag = 1
-alter vqn acmag = 1
-alter vqn acphase = 180
-op
-let ph1_sum_mv = 1000 * (v(sump) + v(sumn)) / 2
-let ph1_cm_mv = 500 * (v(voutp) + v(voutn))
-echo "sampling phase: summing nodes $&ph1_sum_mv mV, output cm $&ph1_cm_mv mV"
-let top_level = v(ck1e) / v(dvdd)
-if top_level < 0.9
-  echo "noise: the top-plate switches are off at the sampling-phase bias, no figure"
-  quit 1
-end
-ac lin 1 $&charge_hz $&charge_hz
-let csum_p = imag(-i(vqp) / v(sump)) / (2 * pi * charge_hz)
-let csum_n = imag(-i(vqn) / v(sumn)) / (2 * pi * charge_hz)
-let summing_p_ff = 1e15 * csum_p
-let summing_n_ff = 1e15 * csum_n
+.include sampling_charge.spice
+let summing_p_ff = 1e15 * summing_p
+let summing_n_ff = 1e15 * summing_n
 let parasitic_ff = (summing_p_ff + summing_n_ff) / 2 - $sampling - $feedback
 
 * sampled kT/C of both summing nodes, referred to the input through the sampling units
-let sampled_uv = 1e6 * sqrt(1.380649e-23 * $kelvin * (csum_p + csum_n)) / (1e-15 * $sampling)
+let sampled_uv = 1e6 * sqrt(1.380649e-23 * $kelvin * (summing_p + summing_n)) / (1e-15 * $sampling)
 set summing_p = "$&summing_p_ff"
 set summing_n = "$&summing_n_ff"
 set parasitic = "$&parasitic_ff"

@@ -3,7 +3,7 @@
 .param vcm=0.6 vref=0.25 rref=10 vcmi_next=0.35
 .param rsrc=50 rtest=100
 .param clock_dc={dvdd} start_dc={dvdd} hold_ohm=1e15 hold_sump=0.37 hold_sumn=0.37 hold_cmfb={vdd-0.5}
-.csparam clock_high={dvdd}
+.csparam clock_high={dvdd} charge_hz=1e6
 
 .include ../nextstage.spice
 .include ../amplify.spice
@@ -65,21 +65,7 @@ alter vprp acmag = 1
 noise v(voutp, voutn) vprp dec 20 1e5 1e11
 print onoise_total
 
-* summing-node capacitance and top-plate switch resistance at the sampling-phase bias: a
-* differential charge at 1 MHz through the top-plate switches' VCMI paths
-alterparam clock_dc = $&clock_high
-reset
-alter vqp acmag = 1
-alter vqn acmag = 1
-alter vqn acphase = 180
-op
-let top_level = v(ck1e) / v(dvdd)
-print top_level
-ac lin 1 1e6 1e6
-let summing_p = imag(-i(vqp) / v(sump)) / (2 * pi * 1e6)
-let summing_n = imag(-i(vqn) / v(sumn)) / (2 * pi * 1e6)
-let top_switch_p = real((v(vcmip) - v(sump)) / -i(vqp))
-let top_switch_n = real((v(vcmin) - v(sumn)) / -i(vqn))
+.include ../sampling_charge.spice
 print summing_p summing_n top_switch_p top_switch_n
 rusage traniter trantime
 .endc
