@@ -24,7 +24,11 @@ values) hold its figures. The commits after it change documents, the generated d
 figures, the datasheet table's generator and its tests, and the flow's two timing scripts,
 which now source one loader of the routed design. In a fresh clone of the last of them, with an
 empty HOME, ``make test`` passed its 165 tests and the sequencer and flow benches gave the same
-figures (0 failures, 0 unknowns, 43.188 and 0.218 ns of slack, no violation).
+figures (0 failures, 0 unknowns, 43.188 and 0.218 ns of slack, no violation). The last commit
+moves the sampling-phase charge measurement of the noise and model decks into one fragment;
+noise and the model at tt_1p20V_27C then gave the run's figures again (155.97 uV; agreement
+0.0252 LSB, 326.846 fF of parasitic, 48.93 ohm of top-plate switch). The other corners were not
+rerun after it.
 
 The model's figures at the five corners, from the same run:
 
