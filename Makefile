@@ -68,9 +68,10 @@ mismatch-extremes: setup netlist
 
 # the datasheet's curves and table from the last sign-off run of the stage; RUN names that run in
 # the generated table
-datasheet: setup
+datasheet: setup layout
 	PYTHONPATH=. python3 scripts/datasheet_plots.py build/signoff/stage --out doc
 	python3 scripts/datasheet_table.py build/signoff/stage/spec/values.csv --run "$(RUN)"
+	$(PYTHON_EXE) layout/array_png.py build/layout/array.gds doc/array_layout.png
 
 # the stock flow in build/flow, then the drive timing that the test-mode bench includes
 sequencer-timing: netlist

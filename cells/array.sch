@@ -15,7 +15,7 @@ C {lab_pin.sym} 0 270 0 0 {name=lN1 lab=SUMN}
 C {lab_pin.sym} 0 330 0 0 {name=lN2 lab=BPN1,BPN2,BPN3,BPN4,BPN5,BPN6,BPN7,BPN8,BPNF}
 T {9.08 x 9.08 um: 125 fF with the perimeter term} 30 290 0 0 0.2 0.2 {}
 T {dummy ring: 22 units, both plates on the shield} -40 490 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CD1,CD2,CD3,CD4,CD5,CD6,CD7,CD8,CD9,CD10,CD11,CD12,CD13,CD14,CD15,CD16,CD17,CD18,CD19,CD20,CD21,CD22 model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CD1,CD2,CD3,CD4,CD5,CD6,CD7,CD8,CD9,CD10,CD11,CD12,CD13,CD14,CD15,CD16,CD17,CD18,CD19,CD20,CD21,CD22,CD23,CD24,CD25,CD26,CD27 model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=lD1 lab=SHIELD}
 C {lab_pin.sym} 0 630 0 0 {name=lD2 lab=SHIELD}
 C {iopin.sym} -400 -200 0 0 {name=io1 lab=SUMP}

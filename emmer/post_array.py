@@ -1,10 +1,12 @@
-"""DNL figure of the array bench, from the unit capacitances that the deck writes."""
+"""Figures of the array bench: ratios and DNL from the unit capacitances that the deck writes, and
+the centroids and gradient errors of the drawn units."""
 
 import os
 import sys
 
 import numpy as np
 
+from . import array_geometry
 from .dnl import dnl_lsb, step_errors_lsb
 
 UNITS = 18
@@ -40,11 +42,30 @@ def side_ratio_errors(caps):
     return np.concatenate((positive[:8] / positive[8], negative[:8] / negative[8])) - 1
 
 
+def gradient_figures(caps, points):
+    """Largest changes of the differential ratios, their mean (the gain) and the side ratios, and the
+    DNL, under linear gradients in twelve directions and under a bowl about the array's centroid."""
+    base, base_side = ratios(caps), side_ratio_errors(caps)
+    cases = {"linear": [array_geometry.linear_factors(points, angle) for angle in range(0, 180, 15)],
+             "bowl": [array_geometry.bowl_factors(points)]}
+    figures = {}
+    for name, factors in cases.items():
+        change = np.array([ratios(caps * factor) - base for factor in factors])
+        side = np.array([side_ratio_errors(caps * factor) - base_side for factor in factors])
+        figures[f"gradient_{name}_gain_ppm"] = np.max(np.abs(change.mean(axis=1))) * 1e6
+        figures[f"gradient_{name}_ratio_ppm"] = np.max(np.abs(change)) * 1e6
+        figures[f"gradient_{name}_side_ratio_ppm"] = np.max(np.abs(side)) * 1e6
+        figures[f"gradient_{name}_dnl_lsb"] = max(dnl_lsb(ratios(caps * factor)) for factor in factors)
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "array_caps.txt")
+    extraction = argv[1] if len(argv) > 1 else os.path.join("build", "layout", "array.ext")
     try:
         caps = read_caps(path)
+        points = array_geometry.positions(array_geometry.read_units(extraction))
     except (OSError, ValueError) as error:
         print(f"array post: {error}", file=sys.stderr)
         return 1
@@ -60,6 +81,14 @@ def main(argv=None):
     print(f"step_error_max_lsb = {np.max(steps):.5f}")
     print(f"step_error_min_lsb = {np.min(steps):.5f}")
     print(f"dnl_lsb = {dnl_lsb(unit_ratios):.5f}")
+
+    offsets = array_geometry.centroid_offsets(points)
+    print(f"centroid_p_um = {offsets[0]:.3f}")
+    print(f"centroid_n_um = {offsets[1]:.3f}")
+    print(f"centroid_pair_max_um = {np.max(offsets[2:]):.3f}")
+    print(f"centroid_offset_max_um = {np.max(offsets):.3f}")
+    for name, value in gradient_figures(caps, points).items():
+        print(f"{name} = {value:.4f}" if name.endswith("lsb") else f"{name} = {value:.1f}")
     return 0
 
 

@@ -5,6 +5,8 @@ import pytest
 
 from emmer import post_array
 
+from test_array_geometry import P_SITES, sites_um, write_ext
+
 UNIT = 125e-15
 
 
@@ -37,10 +39,22 @@ def test_main_prints_dnl(tmp_path, capsys):
     caps[9] *= 1.004
     path = tmp_path / "caps.txt"
     write(path, caps)
-    assert post_array.main([str(path)]) == 0
+    assert post_array.main([str(path), str(drawn(tmp_path))]) == 0
     out = capsys.readouterr().out
     line = [l for l in out.splitlines() if l.startswith("dnl_lsb")][0]
     assert float(line.split("=")[1]) == pytest.approx(0.004 * 64, rel=1e-3)
+
+
+def drawn(folder):
+    path = folder / "array.ext"
+    write_ext(path, sites_um(P_SITES))
+    return path
+
+
+def test_missing_extraction_fails(tmp_path):
+    path = tmp_path / "caps.txt"
+    write(path, np.full(18, UNIT))
+    assert post_array.main([str(path), str(tmp_path / "none.ext")]) == 1
 
 
 def figure(out, name):
@@ -65,20 +79,20 @@ def test_ratio_error_max_takes_the_worst_side(tmp_path, capsys, first, second):
     caps[12] *= second  # n4
     path = tmp_path / "caps.txt"
     write(path, caps)
-    assert post_array.main([str(path)]) == 0
+    assert post_array.main([str(path), str(drawn(tmp_path))]) == 0
     assert figure(capsys.readouterr().out, "ratio_error_max_pct") == pytest.approx(0.15, rel=1e-3)
 
 
 def test_short_file_fails(tmp_path):
     path = tmp_path / "caps.txt"
     write(path, np.full(17, UNIT))
-    assert post_array.main([str(path)]) == 1
+    assert post_array.main([str(path), str(drawn(tmp_path))]) == 1
 
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "caps.txt"
     path.write_text("Index   caps\n0\t1e-13\t7\n")
-    assert post_array.main([str(path)]) == 1
+    assert post_array.main([str(path), str(drawn(tmp_path))]) == 1
 
 
 def test_negative_cap_fails(tmp_path):
@@ -86,7 +100,7 @@ def test_negative_cap_fails(tmp_path):
     caps[4] = -UNIT
     path = tmp_path / "caps.txt"
     write(path, caps)
-    assert post_array.main([str(path)]) == 1
+    assert post_array.main([str(path), str(drawn(tmp_path))]) == 1
 
 
 ROOT = Path(__file__).resolve().parents[1]
