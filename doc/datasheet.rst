@@ -265,9 +265,154 @@ Curves
 Layout
 ------
 
+The unit-capacitor array is drawn by layout/array.tcl in Magic as 9 x 5 tiles of 13.86 x
+20.16 um. The 18 active units fill three rows of seven columns around a centre column of dummies,
+and a ring of dummies closes the array. Each unit is a 9.08 x 9.08 um cap_cmim, its bottom plate
+on Metal5 and its top plate reached on TopMetal1, and every dummy is drawn like an active unit
+with both plates on the shield. The outline is 148.1 x 102.9 um, and every metal within it
+belongs to the array.
+
+.. list-table:: Enclosure of a unit, by layer
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Layer
+     - Drawn
+   * - Metal1 to Metal3
+     - shield strips one row high, 0.6 um apart under the summing-node fingers
+   * - Metal4
+     - shield strips one column wide; each bottom-plate track runs south in its own slot
+       between shield strips, which are tied to Metal3 and Metal5 at both ends
+   * - Metal5
+     - bottom plates, each in its own hole of the shield plane
+   * - TopMetal1
+     - top plates, each inside a shield ring broken only where its strip leaves for its own
+       side's finger; fingers in the row gaps between two shield lines; buses in shielded
+       channels at the west (SUMN) and east (SUMP) edges
+   * - TopMetal2
+     - shield plane over the whole outline in seven strips at most 30 um wide (Slt.c), with
+       5 um gaps over TopMetal1 shield lines, tied down through TopVia2
+
+The shield is VCM. The row gaps carry SUMP, SUMN, SUMP and SUMN from the bottom, so every unit
+has a finger of its own side above or below it, and no top plate faces the other side's net on
+any layer. Both buses end 3 um inside the outline at the north edge, and the bottom-plate tracks
+leave at the south edge.
+
+.. list-table:: Unit map, column 0 at the west, the centre tile is column 3 of row 1
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 10
+
+   * - Row
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - 2
+     - P6
+     - N4
+     - N7
+     - dummy
+     - P2
+     - P8
+     - N1
+   * - 1
+     - N5
+     - P3
+     - PF
+     - dummy
+     - NF
+     - N3
+     - P5
+   * - 0
+     - P1
+     - N8
+     - N2
+     - dummy
+     - P7
+     - P4
+     - N6
+
+Each N unit sits point-symmetric to its P unit about the centre tile. Both sides and every P/N
+pair therefore share the array's centroid, and the feedback units flank it. A linear gradient
+of the unit capacitance cancels in every differential ratio, and only a gradient of second
+order remains.
+
+.. list-table:: Array ports
+   :header-rows: 1
+   :widths: 20 18 62
+
+   * - Port
+     - Layer
+     - Place
+   * - SUMP, SUMN
+     - TopMetal1
+     - north edge, at the top of the east and west channels
+   * - BPP1 to BPPF, BPN1 to BPNF
+     - Metal4
+     - south edge, one track each
+   * - SHIELD
+     - TopMetal2
+     - north-west corner
+
+The array configuration (signoff/array.toml) checks the array and its probe cell for DRC and
+LVS and holds four rows on the extracted netlists. The probe cell is a bench fixture, not part of
+the stage: the array with a line beside each of its four edges on every metal, 27 lines, since no
+route can cross the array. The figures below come from the extracted layout in the array
+configuration's run on commit 9a211db, the same at the three corners but where noted.
+
+.. list-table:: Array figures, extracted layout
+   :header-rows: 1
+   :widths: 44 20 16 20
+
+   * - Figure
+     - Result
+     - Limit
+     - Row
+   * - largest error of a sampling unit against its side's feedback unit
+     - 0.0065 to 0.0088 %
+     - 0.15 %
+     - unit_ratio
+   * - largest coupling of a probe line to a summing node
+     - 3.0 aF
+     - 40 aF
+     - enclosure
+   * - largest distance of a side's or a pair's centroid from the array's
+     - 0.000 um
+     - 1 um
+     - centroid
+   * - capacitance of a unit with its own coupling
+     - 126.157 to 126.166 fF (tt)
+     -
+     -
+   * - coupling between SUMP and SUMN
+     - none extracted
+     -
+     -
+   * - coupling of a bottom plate to the other side's summing node
+     - 1.5 to 1.7 aF
+     -
+     -
+   * - shield to each summing node
+     - 164.3 fF
+     -
+     -
+
+The array bench also prints the errors of the drawn units under a gradient of the unit
+capacitance. The kit gives no gradient, so the bench applies stresses of 1 % over 100 um: a
+linear gradient of 100 ppm/um in twelve directions, and a bowl about the array's centroid that
+reaches 1 % at 100 um. Under the linear gradient the differential ratios change by at most
+0.2 ppm, while each side alone changes by up to 0.56 %, which the differential stage rejects.
+Under the bowl the gain changes by 0.11 % and the DNL is 0.127 LSB, because the outer units sit
+farther from the centre than the feedback units.
+
 .. figure:: array_layout.png
 
-   The unit-capacitor array as drawn by layout/array.tcl.
+   The array as drawn by layout/array.tcl: the bottom-plate tracks among the Metal4 shield
+   strips, the top plates with their TopMetal1 rings, fingers and buses, and the TopMetal2 plane
+   with its TopVia2 ties.
 
 Error model
 -----------

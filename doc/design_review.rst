@@ -372,8 +372,9 @@ Review of the drawn stage
 
 The stage with its drawn array was reviewed by reading its layout script, extracted netlists,
 decks and sign-off waveforms, with a clean-clone CI run and a seeded random-input conversion at
-nine corners. The findings below are open. Each stands in signoff/pending under the key in its
-last column until its repair lands, and the run named there is the one that must then cover it.
+nine corners. Findings 25 to 28 are repaired, and the last column names the rows and runs that
+cover them. The others are open, each in signoff/pending under the key in its last column until
+its repair lands, and the run named there is the one that must then cover it.
 
 .. list-table::
    :header-rows: 1
@@ -390,8 +391,10 @@ last column until its repair lands, and the run named there is the one that must
        input.
      - the specification's enclosure on every metal; residue_error under a chip-level route
      - a VCM plane on TopMetal2 over the whole array, tied down through TopVia2
-     - an extracted test cell with a line over, under and beside the array, its coupling to
-       each summing node within 40 aF (array-enclosure)
+     - repaired: the TopMetal2 plane is drawn in strips tied through TopVia2. The row enclosure
+       holds the extracted probe cell's 27 lines, one beside each edge on every metal, within
+       40 aF of either summing node (3.0 aF in the array configuration's run). No line crosses
+       the array, because it fills every metal, TopMetal2 included
    * - 26
      - On TopMetal1 each top plate sits 1.7 um from the other side's summing finger (12.4 fF
        between SUMP and SUMN), and 8.2 fF (SUMP) and 6.6 fF (SUMN) reach outside the shield.
@@ -400,7 +403,10 @@ last column until its repair lands, and the run named there is the one that must
        under a bowl-shaped gradient
      - VCM shield between each top plate and any other net, fingers and buses inside the
        shield, both summing nodes brought out alike, P and N on one centroid
-     - the same extracted test cell, unit_ratio and dnl (array-enclosure)
+     - repaired: a TopMetal1 ring around each top plate, fingers between shield lines in the
+       row gaps, both buses in shielded channels leaving north, P and N point-symmetric about
+       one centre; no SUMP to SUMN coupling is extracted. Rows enclosure, unit_ratio (0.0088 %
+       at most), centroid (0 um), and the stage's dnl
    * - 27
      - testmode.sp reads each MIM device alone and leaves out its extracted coupling, about
        0.83 fF net a unit, so a 1.1 fF layout error read correctly by the test mode would fail
@@ -415,7 +421,11 @@ last column until its repair lands, and the run named there is the one that must
      - a plausible layout slip ships unseen
      - plant the swap; a row on the drawn array's systematic gain and ratio errors under a linear
        and a quadratic gradient, with the units' positions read from the layout
-     - the array configuration's fault and gradient row (layout-fault)
+     - repaired: the fault feedback_unit_at_edge swaps PF with P5, leaving the array DRC- and
+       LVS-clean with unit_ratio met; the row centroid, from the units' positions in Magic's
+       extraction of the drawn GDS, reads 27.72 um against 1 um and fails. The array bench also
+       prints the errors under a linear and a bowl gradient (0.354 LSB of DNL under the linear
+       one with the swap, 0.003 without)
    * - 29
      - At ss_1p08V_m40C with the input common mode at 0.57 V the outer comparators' tails leave
        saturation: 14.5 to 16.9 mV of threshold shift, 14 of 32 mismatch samples of comparator

@@ -443,3 +443,28 @@ One hold for both summing nodes
    summing node is now held at its own value from the bias transient. Over two samples at
    tt_1p20V_27C the output common mode then sat at 602.4 and 597.6 mV, the output 47 and 58 mV
    apart, and the phase margin was 79.2 to 80.0 deg; the nominal figures did not change.
+
+Enclosed array
+--------------
+
+Probe cell drawn beside the array, not around it
+   The probe cell placed the array with ``getcell``, which puts the subcell's lower-left corner
+   at the box, so the array sat 32.5 um east and 29.8 um north of the lines drawn for it and
+   KLayout found a TopMetal1 spacing error between a line and the moved array. The probe now
+   places the array with its own origin on the probe's (``child 0 0 parent 0 0``).
+
+Probe ports on the subcell only
+   LVS and extraction of the probe refused it because the array's ports were labelled only inside
+   the array. The port shapes are now painted and labelled in the probe's top cell as well.
+
+Wide shield metal spacing and TopVia2 size
+   Magic's check found the Metal1 to Metal4 shield strips 0.3 um apart, where metal wider than
+   10 um needs 0.6 um (M1.f to M4.f), and TopVia2 drawn 0.9 um square, where Magic's via area
+   includes the 0.5 um enclosures and must be 1.9 um. The strips are 0.6 um apart, the tracks
+   0.6 um from their slots' edges, and each TopVia2 sits on a 1.9 um shield line.
+
+Summing-node buses ending at the outline
+   With the buses running to the outline, the probe's Metal5 line along the north edge coupled
+   23.5 aF to each summing node and its TopMetal2 line 6.5 aF, through the bus ends that stood
+   over the edge of the shield planes. The buses now end 3 um inside the outline, and the
+   largest coupling of any line is 3.0 aF.
