@@ -18,15 +18,19 @@ all: netlist
 setup:
 	python3 -m pip install -q -r requirements.txt
 
-layout: build/layout/array.gds
+layout: build/layout/array.gds build/layout/array_units.spice
 
 # an error stops the script before its quit and magic then waits on stdin, so stdin is closed
 # and the outputs are checked
 build/layout/array.gds: layout/array.tcl
 	@mkdir -p build/layout
-	rm -f $@ build/layout/array_magic.spice
+	rm -f $@ build/layout/array_magic.spice build/layout/array_units.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ && test -s build/layout/array_magic.spice
+
+# the unit instance names that the noise and testmode decks probe, from the drawn array
+build/layout/array_units.spice: build/layout/array.gds scripts/array_units.py emmer/array_netlist.py
+	PYTHONPATH=. python3 scripts/array_units.py build/layout/array_magic.spice $@
 
 netlist: layout $(NETLISTS) build/rtl/sequencer.vvp
 

@@ -47,13 +47,13 @@ end
 let kelvin_now = @rvdd[temp] + 273.15
 set kelvin = "$&kelvin_now"
 
-* units of this run, read from the drawn array's instances in the order p1 to p8, pf, n1 to n8,
-* nf; tests/test_array_post.py checks the names against build/layout/array_magic.spice, and a
-* name that is missing leaves zero, which stops the deck below
+* units of this run in the order p1 to p8, pf, n1 to n8, nf; a name that is missing leaves
+* zero, which stops the deck below
+.include ../build/layout/array_units.spice
 setplot const
 let caps = vector(18)
 let index = 0
-foreach unit x37 x9 x34 x17 x3 x20 x5 x19 x33 x13 x35 x27 x0 x16 x24 x2 x26 x7
+foreach unit $array_units
   let value = 0
   let value = @c.xarr.{$unit}.c1[capacitance]
   let caps[index] = value

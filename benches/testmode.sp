@@ -100,19 +100,20 @@ tran 0.1n 1205n 0 1n
 set filetype=binary
 write testmode.raw
 
-* capacitances of this run's mismatch draw, p1 to p8, pf, n1 to n8, nf
-* device names of the extracted array, which change when it is redrawn, so tests/test_array_post.py
-* checks them against build/layout/array_magic.spice
+* device values of this run's mismatch draw and their names; the post script adds each unit's
+* extracted coupling from the run's netlist
+.include ../build/layout/array_units.spice
 setplot const
 let caps = vector(18)
 let index = 0
 * a name that is missing must leave zero, which the post script refuses
-foreach unit x37 x9 x34 x17 x3 x20 x5 x19 x33 x13 x35 x27 x0 x16 x24 x2 x26 x7
+foreach unit $array_units
   let value = 0
   let value = @c.xdut.xarr.{$unit}.c1[capacitance]
   let caps[index] = value
   let index = index + 1
 end
 print caps > testmode_caps.txt
+echo $array_units > testmode_units.txt
 .endc
 .end

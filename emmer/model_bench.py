@@ -7,21 +7,18 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import backend, converter, model
+from . import array_netlist, backend, converter, model
+from .array_netlist import UNIT_NAMES, UNITS, device_order, read_array
 from .conversions import ConversionError, extract
 from .rawfile import RawFileError, read_raw
 from .waveform import WaveformError, crossings, value_at
 
 FRAGMENTS = os.path.join("benches", "model")
-SIDES = ("p", "n")
-UNIT_NAMES = ("1", "2", "3", "4", "5", "6", "7", "8", "f")
 FIGURE_LINE = re.compile(r"^\s*(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 SEARCH_PERIOD = 10e-9
 SEARCH_FIRST_LATCH = 5e-9
@@ -43,14 +40,6 @@ class BenchError(Exception):
 
 
 # simulation
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise BenchError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
 
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -111,68 +100,11 @@ def fragment(root, name):
 
 # the drawn array
 
-@dataclass
-class Array:
-    devices: dict
-    couplings: dict
-
-
-def read_array(path):
-    """Unit devices and plain coupling capacitors of the array subcircuit in a netlist."""
-    devices, couplings, inside = {}, {}, False
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            word = fields[0].lower()
-            if word == ".subckt":
-                inside = len(fields) > 1 and fields[1].lower() == "array"
-                continue
-            if word == ".ends":
-                inside = False
-                continue
-            if not inside:
-                continue
-            if word.startswith("x") and len(fields) > 3 and fields[3].lower() == "cap_cmim":
-                nodes = {fields[1].upper(), fields[2].upper()}
-                for side in SIDES:
-                    for unit in UNIT_NAMES:
-                        if nodes == {f"SUM{side.upper()}", f"BP{side.upper()}{unit.upper()}"}:
-                            if (side, unit) in devices:
-                                raise BenchError(f"{path}: two devices for unit {side}{unit}")
-                            devices[(side, unit)] = fields[0].lower()
-            elif word.startswith("c") and len(fields) >= 4:
-                key = frozenset((fields[1].upper(), fields[2].upper()))
-                couplings[key] = couplings.get(key, 0.0) + spice_number(fields[3])
-    missing = [f"{side}{unit}" for side in SIDES for unit in UNIT_NAMES if (side, unit) not in devices]
-    if missing:
-        raise BenchError(f"{path}: no array device for units {', '.join(missing)}")
-    return Array(devices, couplings)
-
-
-def device_order(array):
-    return [array.devices[(side, unit)] for side in SIDES for unit in UNIT_NAMES]
-
-
-def coupling(array, first, second):
-    return array.couplings.get(frozenset((first, second)), 0.0)
-
-
 def effective_units(array, device_f):
-    """Differential half-circuit capacitance of units 1 to 8 and the feedback unit.
-
-    Each side's device counts with its bottom plate's coupling to its own summing node, less the
-    coupling to the other side's summing node.
-    """
-    values = []
-    for unit in UNIT_NAMES:
-        total = 0.0
-        for side, other in (("P", "N"), ("N", "P")):
-            plate = f"BP{side}{unit.upper()}"
-            total += (device_f[(side.lower(), unit)] + coupling(array, plate, f"SUM{side}")
-                      - coupling(array, plate, f"SUM{other}"))
-        values.append(total / 2)
+    """Differential half-circuit capacitance of units 1 to 8 and the feedback unit, the mean of both
+    sides' effective capacitances."""
+    units = array_netlist.effective(array, device_f)
+    values = [(units[("p", unit)] + units[("n", unit)]) / 2 for unit in UNIT_NAMES]
     return values[:8], values[8]
 
 
@@ -291,7 +223,7 @@ def amplify_block(folder, environment, root, array):
     check_bias(values)
 
     devices = {}
-    for index, (side, unit) in enumerate((s, u) for s in SIDES for u in UNIT_NAMES):
+    for index, (side, unit) in enumerate(UNITS):
         value = values[unit_names[index]]
         if value <= 0:
             raise BenchError(f"unit {side}{unit} of the drawn array was not found in the run")

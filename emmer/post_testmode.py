@@ -1,4 +1,5 @@
-"""Figures of the testmode bench: unit errors read by the test mode against the array's capacitances."""
+"""Figures of the testmode bench: unit errors read by the test mode against those computed from the
+extracted array's capacitances."""
 
 import argparse
 import os
@@ -7,6 +8,7 @@ import sys
 import numpy as np
 
 from . import backend
+from .array_netlist import UNITS as ARRAY_UNITS, effective, read_array
 from .conversions import ConversionError, extract, need, swing_level
 from .post_array import read_caps
 from .rawfile import RawFileError, read_raw
@@ -19,6 +21,34 @@ TEST_INPUTS = ["test"] + [f"tup{unit}" for unit in range(1, 9)] + [f"tdn{unit}" 
 
 class ReadingError(ValueError):
     pass
+
+
+def read_names(path):
+    with open(path) as handle:
+        names = handle.read().lower().split()
+    if len(names) != len(ARRAY_UNITS):
+        raise ReadingError(f"{path}: {len(names)} unit names, expected {len(ARRAY_UNITS)}")
+    return names
+
+
+def unit_capacitances(array, names, values):
+    """Each unit's capacitance, p1 to p8, pf, n1 to n8, nf: the device value read in the run under
+    its name, with its bottom plate's extracted coupling to the summing nodes."""
+    if len(names) != len(values) or len(set(names)) != len(names):
+        raise ReadingError("the device names and values read in the run do not pair up")
+    read = dict(zip(names, values))
+    stray = sorted(set(read) - set(array.devices.values()))
+    if stray:
+        raise ReadingError(f"{', '.join(stray)} read in the run but no unit device in the netlist")
+    device_f = {}
+    for side, unit in ARRAY_UNITS:
+        device = array.devices[(side, unit)]
+        if device not in read:
+            raise ReadingError(f"unit {side}{unit}, device {device}, was not read in the run")
+        device_f[(side, unit)] = read[device]
+    units = effective(array, device_f)
+    return (np.array([device_f[key] for key in ARRAY_UNITS]),
+            np.array([units[key] for key in ARRAY_UNITS]))
 
 
 def computed_errors(caps):
@@ -111,11 +141,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         raw = read_raw(os.path.join(args.folder, "testmode.raw"))
-        caps = read_caps(os.path.join(args.folder, "testmode_caps.txt"))
+        array = read_array(os.path.join(args.folder, "cells.spice"))
+        names = read_names(os.path.join(args.folder, "testmode_units.txt"))
+        values = read_caps(os.path.join(args.folder, "testmode_caps.txt"))
+        devices, caps = unit_capacitances(array, names, values)
         readings, computed, result = figures(raw, caps, args.warmup)
     except (OSError, RawFileError, ConversionError, WaveformError, ValueError) as error:
         print(f"testmode post: {error}", file=sys.stderr)
         return 1
+    print("unit  device  device_ff  coupling_ff")
+    for index, (side, unit) in enumerate(ARRAY_UNITS):
+        print(f"{side}{unit:<3}  {array.devices[(side, unit)]:>6}  {devices[index] * 1e15:9.4f}  "
+              f"{(caps[index] - devices[index]) * 1e15:11.4f}")
     print("unit  reading_uv  computed_uv")
     for unit in range(UNITS):
         print(f"{unit + 1:4d}  {readings[unit]*1e6:10.1f}  {computed[unit]*1e6:11.1f}")

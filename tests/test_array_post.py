@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -87,43 +85,3 @@ def test_negative_cap_fails(tmp_path):
     path = tmp_path / "caps.txt"
     write(path, caps)
     assert post_array.main([str(path)]) == 1
-
-
-ROOT = Path(__file__).resolve().parents[1]
-UNIT_NODES = [("SUMP", f"BPP{k}") for k in [*range(1, 9), "F"]] + [("SUMN", f"BPN{k}") for k in [*range(1, 9), "F"]]
-
-
-def probed_units(deck):
-    lines = deck.read_text().splitlines()
-    loops = [line.split()[2:] for line in lines if line.strip().startswith("foreach unit ")]
-    assert len(loops) == 1, f"{deck.name} must read the units in one foreach loop"
-    return [name.lower() for name in loops[0]]
-
-
-def drawn_units(netlist):
-    units = {}
-    for line in netlist.read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[3] == "cap_cmim":
-            units[fields[0].lower()] = (fields[1], fields[2])
-    return units
-
-
-@pytest.mark.parametrize("deck", ["testmode.sp", "noise.sp"])
-def test_decks_probe_the_drawn_units(deck):
-    netlist = ROOT / "build" / "layout" / "array_magic.spice"
-    assert netlist.is_file(), "run make layout first"
-    names = probed_units(ROOT / "benches" / deck)
-    units = drawn_units(netlist)
-    assert [units.get(name) for name in names] == UNIT_NODES
-
-
-def test_probe_check_sees_a_swap(tmp_path):
-    netlist = tmp_path / "array.spice"
-    netlist.write_text(".subckt array SUMP SUMN\nX0 SUMP BPP2 cap_cmim l=9.08u w=9.08u\n"
-                       "X1 SUMP BPP1 cap_cmim l=9.08u w=9.08u\n.ends\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.control\nforeach unit x0 x1\nend\n.endc\n")
-    units = drawn_units(netlist)
-    assert [units[name] for name in probed_units(deck)] == [("SUMP", "BPP2"), ("SUMP", "BPP1")]
-    assert [units[name] for name in probed_units(deck)] != UNIT_NODES[:2]

@@ -1,40 +1,14 @@
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from emmer import backend, model, model_bench
+from emmer.array_netlist import UNITS, read_array
 from emmer.model_bench import BenchError
 
-UNITS = [("p", u) for u in model_bench.UNIT_NAMES] + [("n", u) for u in model_bench.UNIT_NAMES]
-
-
-def array_netlist(skip=None, extra=""):
-    lines = [".subckt array SUMP SUMN BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPP7 BPP8 BPPF "
-             "BPN1 BPN2 BPN3 BPN4 BPN5 BPN6 BPN7 BPN8 BPNF SHIELD"]
-    for index, (side, unit) in enumerate(UNITS):
-        if (side, unit) != skip:
-            lines.append(f"X{40 - index} SUM{side.upper()} BP{side.upper()}{unit.upper()} "
-                         "cap_cmim l=9.08u w=9.08u")
-    lines.append("X99 SHIELD SHIELD cap_cmim l=9.08u w=9.08u")
-    lines.append("Cw0 BPP3 SUMP 1f")
-    lines.append("Cw1 BPP3 SUMN 0.2f")
-    lines.append("Cw2 SUMN BPN3 1.4e-15")
-    lines.append("Cw3 BPPF SUMP 0.5f")
-    lines.append("Cw4 SHIELD SUMP 85f")
-    lines.append(extra)
-    lines.append(".ends array")
-    lines.append(".subckt other A B\nC1 A B 1p\n.ends other")
-    return "\n".join(lines) + "\n"
-
-
-def test_spice_numbers():
-    assert model_bench.spice_number("1.5f") == pytest.approx(1.5e-15)
-    assert model_bench.spice_number("2.2MEG") == pytest.approx(2.2e6)
-    assert model_bench.spice_number("-3e-3") == pytest.approx(-3e-3)
-    assert model_bench.spice_number("10pF") == pytest.approx(1e-11)
-    with pytest.raises(BenchError):
-        model_bench.spice_number("1.2.3")
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_values_read_from_a_log():
@@ -52,28 +26,14 @@ def test_missing_or_garbled_values_fail():
         model_bench.read_values("a = 1.2.3\n", ["a"], "log")
 
 
-def test_array_devices_and_couplings(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(array_netlist())
-    array = model_bench.read_array(path)
-    assert model_bench.device_order(array)[:3] == ["x40", "x39", "x38"]
-    assert array.devices[("n", "f")] == "x23"
+def test_effective_units_average_both_sides():
+    array = read_array(CASES / "array_extracted.spice")
     devices = {key: 125e-15 for key in UNITS}
     units, feedback = model_bench.effective_units(array, devices)
-    # unit 3: p side 1 fF to its own node less 0.2 fF to the other, n side 1.4 fF to its own
-    assert units[2] == pytest.approx(125e-15 + (1e-15 - 0.2e-15 + 1.4e-15) / 2)
-    assert units[0] == pytest.approx(125e-15)
-    assert feedback == pytest.approx(125e-15 + 0.25e-15)
-
-
-def test_array_with_a_missing_unit_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(array_netlist(skip=("n", "5")))
-    with pytest.raises(BenchError):
-        model_bench.read_array(path)
-    path.write_text(array_netlist(extra="Cw9 BPP1 SUMP 1.0.0f"))
-    with pytest.raises(BenchError):
-        model_bench.read_array(path)
+    # unit 3: p side 0.8 fF net, n side 1.1 fF net; feedback 0.5 fF on p, -0.25 fF on n
+    assert units[2] == pytest.approx(125e-15 + (0.8e-15 + 1.1e-15) / 2, abs=1e-21)
+    assert units[0] == pytest.approx(125e-15, abs=1e-21)
+    assert feedback == pytest.approx(125e-15 + (0.5e-15 - 0.25e-15) / 2, abs=1e-21)
 
 
 def two_pole_loop(frequency, gain, first, second):
