@@ -176,6 +176,12 @@ rest at VCM. Each residue is -(C_k - C_8)/C_f x 0.5 V, a few millivolts. The tes
 offset, fits one common gain over the seven readings by least squares, and compares each
 reading with the error computed from the extracted array's capacitances (row testmode).
 
+Each unit's capacitance in that comparison is its cap_cmim device under the run's mismatch draw,
+plus its bottom plate's extracted coupling to its own summing node, less that to the other
+summing node, all read from the run's own netlist. In ``signoff sim signoff/stage.toml testmode
+--corner tt_1p20V_27C`` of commit 6d71927, on the schematic cells with the extracted array, the
+ten mismatch samples agreed within 0.0012 LSB (sample 1) with fitted gains of 0.997 to 1.006.
+
 The sequencer (rtl/sequencer.sv) runs on PH1, and each of its outputs is a flip-flop on the
 rising edge of PH1, so no DAC input moves while ph2 is asserted.
 

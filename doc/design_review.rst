@@ -372,8 +372,9 @@ Review of the drawn stage
 
 The stage with its drawn array was reviewed by reading its layout script, extracted netlists,
 decks and sign-off waveforms, with a clean-clone CI run and a seeded random-input conversion at
-nine corners. The findings below are open. Each stands in signoff/pending under the key in its
-last column until its repair lands, and the run named there is the one that must then cover it.
+nine corners. The findings below are open but for 27, which is repaired. Each open one
+stands in signoff/pending under the key in its last column until its repair lands, and the run
+named there is the one that must then cover it.
 
 .. list-table::
    :header-rows: 1
@@ -408,7 +409,8 @@ last column until its repair lands, and the run named there is the one that must
      - the testmode row does not compare with the extracted array's capacitances
      - each unit's capacitance from the extracted netlist in the same run, the device under the
        draw plus its coupling to its own summing node less that to the other
-     - testmode and testmode_gain (testmode-extracted)
+     - testmode and testmode_gain, which now compare with each unit's extracted capacitance
+       (repaired)
    * - 28
      - The planted layout fault adds an if on one unit's name. Two entries of the unit map
        swapped, a feedback unit moved to the array's edge, pass every check today.

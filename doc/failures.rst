@@ -337,8 +337,8 @@ Start-up bench on the output step
 Noise deck probing the schematic's capacitor names
    Written against the schematic array, the noise deck read @c.xarr.xcp1.c1 and so on, which
    the extracted array does not have, so the first whole run gave no noise figure at any corner.
-   It now reads the drawn units by their extracted names, which tests/test_array_post.py checks
-   against the extracted netlist, and stops if one is missing.
+   It now reads the drawn units by their extracted names, which ``make layout`` writes from the
+   extracted netlist into one fragment for both decks, and stops if one is missing.
 
 Amplify-phase operating point at ff cold
    With the mended bootstrap, the next stage's new load and the extracted array, every homotopy

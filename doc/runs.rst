@@ -30,7 +30,16 @@ noise and the model at tt_1p20V_27C then gave the run's figures again (155.97 uV
 0.0252 LSB, 326.846 fF of parasitic, 48.93 ohm of top-plate switch). The other corners were not
 rerun after it.
 
-The model's figures at the five corners, from the same run:
+Commit 6d71927 adds each unit's extracted coupling to the summing nodes, about 0.83 fF net, to
+the test-mode comparison, and takes the array's unit names for the noise and testmode decks
+from the layout build. ``signoff sim signoff/stage.toml testmode --corner tt_1p20V_27C`` then
+met testmode at 0.00120 LSB at worst (sample 1) and testmode_gain with fitted gains of 0.99715
+to 1.00604 over the ten samples. The same readings against the devices alone give 0.00126 LSB
+at worst and gains of 0.99098 to 1.00143. ``signoff sim signoff/stage.toml noise --corner
+tt_1p20V_27C`` gave 155.97 uV again. Both ran on the schematic cells with the extracted array,
+and ``make test`` passed its 193 tests. The other corners and the model bench were not rerun.
+
+The model's figures at the five corners, from the sign-off run:
 
 .. list-table::
    :header-rows: 1
