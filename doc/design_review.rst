@@ -414,7 +414,8 @@ its repair lands, and the run named there is the one that must then cover it.
      - the testmode row does not compare with the extracted array's capacitances
      - each unit's capacitance from the extracted netlist in the same run, the device under the
        draw plus its coupling to its own summing node less that to the other
-     - testmode and testmode_gain (testmode-extracted)
+     - testmode and testmode_gain, which now compare with each unit's extracted capacitance
+       (repaired)
    * - 28
      - The planted layout fault adds an if on one unit's name. Two entries of the unit map
        swapped, a feedback unit moved to the array's edge, pass every check today.
