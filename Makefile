@@ -11,7 +11,7 @@ JOBS ?= 2
 SAMPLES ?= 10
 
 .PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp \
-	sequencer-timing datasheet model-records model-mismatch
+	sequencer-timing datasheet model-records model-mismatch testmode-layout-change
 
 all: netlist
 
@@ -93,6 +93,17 @@ model-mismatch: setup netlist
 	signoff sim signoff/stage.toml model --corner tt_1p20V_27C --samples $(SAMPLES) -j $(JOBS) \
 		--out build/sweeps/model_mismatch
 	python3 -m emmer.converter build/sweeps/model_mismatch --points 65536 --points-per-lsb 1024
+
+# test mode at tt on a copy whose unit 3 strip is widened, against the same samples of this tree
+LAYOUT_CHANGE = build/layout_change
+testmode-layout-change: netlist
+	signoff sim signoff/stage.toml testmode --corner tt_1p20V_27C --samples $(SAMPLES) -j $(JOBS) \
+		--out build/sweeps/testmode_base
+	rm -rf $(LAYOUT_CHANGE) && mkdir -p $(LAYOUT_CHANGE)
+	git ls-files -z | xargs -0 cp --parents -t $(LAYOUT_CHANGE)
+	cd $(LAYOUT_CHANGE) && patch -p1 < tests/cases/unit3_strip_widened.patch && $(MAKE) netlist && \
+		signoff sim signoff/stage.toml testmode --corner tt_1p20V_27C --samples $(SAMPLES) -j $(JOBS) \
+		--out build/sweeps/testmode_changed
 
 clean:
 	rm -rf build
