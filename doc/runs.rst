@@ -297,6 +297,82 @@ own, while the design changed; the figures are those of that run, not of the sig
      - range_margin_mv 28.6 and 26.1 with the four-conversion wait; the code change is located
        to within half of a 4.8 mV step.
 
+Runs of the enclosed array
+--------------------------
+
+Commit 9a211db redraws the array: a TopMetal1 ring around every top plate, the summing-node
+fingers in the row gaps, both buses leaving north in shielded channels, a TopMetal2 plane, and P
+and N point-symmetric about the centre tile. ``signoff run signoff/array.toml`` on its tree ended
+in SIGNOFF PASS: zero DRC errors and an LVS match for the array and its probe cell, unit_ratio
+0.0065 to 0.0088 % over the three corners, centroid 0.000 um, and enclosure 3.04 aF (the probe's
+Metal5 line along the north edge, to either summing node). Before the buses were ended 3 um
+inside the outline, the same line gave 23.53 aF and the TopMetal2 line along the north edge
+6.46 aF. The planted swap feedback_unit_at_edge gave 27.72 um on centroid. In a copy with the
+swap applied, ``signoff run signoff/array.toml --only drc,lvs,spec`` found zero DRC errors, an LVS
+match and unit_ratio met, and only centroid failed. All figures come from the extracted layout.
+
+The stage with the new array, each run one ``signoff sim`` on the schematic cells with the
+extracted array:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Bench
+     - Corner
+     - What it showed
+   * - stability
+     - tt_1p20V_27C
+     - phase margin 80.12 deg, common-mode phase margin 83.92 deg
+   * - convert
+     - ss_1p08V_m40C
+     - residue_error 0.0309 LSB, end_of_amplify 0.0052 LSB, output error 0 LSB, 0.968 mW,
+       release after load 0.505 ns; 310 s of transient
+   * - testmode
+     - tt_1p20V_27C, 10 samples
+     - commit 7b9598d, with the extracted coupling in the comparison: agreement 0.00014 to
+       0.00203 LSB (worst at sample 2), fitted gains 0.99374 to 1.00856
+
+``make testmode-layout-change SAMPLES=2 JOBS=3`` on commit 7b9598d ran the testmode bench at
+tt_1p20V_27C on this tree and on a copy with tests/cases/unit3_strip_widened.patch, which draws
+the top-plate strip of unit 3 of the P side 6 um wider along its plate. The device values are
+the same in both, and only the extraction differs. The reading of unit 3 and its computed error
+moved together, and so did unit 4, whose N unit's track passes under the wider strip:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Sample, unit
+     - Reading, as drawn (uV)
+     - Computed, as drawn (uV)
+     - Reading, wider strip (uV)
+     - Computed, wider strip (uV)
+   * - 1, unit 3
+     - 425.5
+     - 425.1
+     - 33.5
+     - 33.0
+   * - 1, unit 4
+     - 93.3
+     - 92.6
+     - 109.3
+     - 108.4
+   * - 2, unit 3
+     - 649.5
+     - 649.7
+     - 256.8
+     - 257.0
+   * - 2, unit 4
+     - 868.7
+     - 868.9
+     - 884.5
+     - 884.7
+
+Agreement stayed at 0.00180 and 0.00228 LSB with the wider strip (0.00034 and 0.00203 LSB as
+drawn). Between the two trees the readings of units whose capacitance did not change differ by
+up to 21 uV (unit 2 of sample 2, unit 7 of sample 1), which is within the fit's residuals.
+
 Records
 -------
 
