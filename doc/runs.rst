@@ -371,7 +371,8 @@ moved together, and so did unit 4, whose N unit's track passes under the wider s
 
 Agreement stayed at 0.00180 and 0.00228 LSB with the wider strip (0.00034 and 0.00203 LSB as
 drawn). Between the two trees the readings of units whose capacitance did not change differ by
-up to 21 uV (unit 2 of sample 2, unit 7 of sample 1), which is within the fit's residuals.
+up to 21 uV (unit 2 of sample 2, unit 7 of sample 1), the size of the fit's residuals in these
+runs.
 
 Records
 -------
