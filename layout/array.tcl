@@ -34,6 +34,8 @@ set line_out 7.88
 set finger 0.82
 set strip_x1 2.70
 set strip_x2 4.34
+# track offsets of rows 0 to 2: a track that passes under other units keeps farthest from the
+# strips, where the Metal5 gaps around the plates would let it see a summing node
 set tracks {1.6 -0.7 -3.0}
 set track_hole 0.85
 
