@@ -26,7 +26,7 @@ Block diagram
    VINP/VINN --+--> [bootstrap x2] --> gates of the 8 input switches of each side
                |      [unit_switch x16] [fb_switch x2] <-- [unit_logic x8] <-- Q/QB, TEST, TUP, TDN
                |              | bottom plates
-               |      [array: 2 x (8 + 1) units, dummy ring, VCM shield]
+               |      [array: 2 x (8 + 1) units on one centroid, dummies, VCM shield]
                |              | summing nodes, [topplate_switch x2] to VCMI
                |      [ota + SC CMFB] --> VOUTP/VOUTN
                |
@@ -178,9 +178,11 @@ reading with the error computed from the extracted array's capacitances (row tes
 
 Each unit's capacitance in that comparison is its cap_cmim device under the run's mismatch draw,
 plus its bottom plate's extracted coupling to its own summing node, less that to the other
-summing node, all read from the run's own netlist. In ``signoff sim signoff/stage.toml testmode
---corner tt_1p20V_27C`` of commit 6d71927, on the schematic cells with the extracted array, the
-ten mismatch samples agreed within 0.0012 LSB (sample 1) with fitted gains of 0.997 to 1.006.
+summing node, all read from the run's own netlist. In the sign-off run of commit 6cc1cf4, on the
+schematic cells with the extracted array, the ten mismatch samples agreed within 0.0020 LSB
+(sample 2) with fitted gains of 0.994 to 1.009. A copy of the array with one unit's top-plate
+strip drawn 6 um wider moved that unit's reading and its computed error together by 392 uV
+(doc/runs.rst, runs of the enclosed array).
 
 The sequencer (rtl/sequencer.sv) runs on PH1, and each of its outputs is a flip-flop on the
 rising edge of PH1, so no DAC input moves while ph2 is asserted.
@@ -234,7 +236,7 @@ Electrical characteristics
 --------------------------
 
 Every figure of this section and of the curves below comes from the clean-clone sign-off run of
-commit 56c907a on 2026-12-22 (doc/runs.rst), unless its caption names another run. The table
+commit 6cc1cf4 on 2026-12-23 (doc/runs.rst), unless its caption names another run. The table
 gives each row of the specification and of the project over the corners, with
 mismatch samples where the row has them. Min and Max are over every corner and sample that the
 row runs, Typ is the value at tt_1p20V_27C. Source says whether the figure comes from the model,
@@ -367,7 +369,8 @@ The array configuration (signoff/array.toml) checks the array and its probe cell
 LVS and holds four rows on the extracted netlists. The probe cell is a bench fixture, not part of
 the stage: the array with a line beside each of its four edges on every metal, 27 lines, since no
 route can cross the array. The figures below come from the extracted layout in the array
-configuration's run on commit 9a211db, the same at the three corners but where noted.
+configuration's part of the clean-clone sign-off run of commit 6cc1cf4 (the same figures as
+its first run on commit 9a211db), the same at the three corners but where noted.
 
 .. list-table:: Array figures, extracted layout
    :header-rows: 1

@@ -18,8 +18,9 @@ Blocks
      - Content
      - Budget
    * - array
-     - 2 x 9 active cap_cmim units of about 125 fF (9.1 x 9.1 um) in a ring of dummies, every
-       unit enclosed by VCM shields, drawn in Magic and extracted
+     - 2 x 9 active cap_cmim units of about 125 fF (9.1 x 9.1 um) with 27 dummies, P and N on
+       one centroid, every unit enclosed by VCM shields on every metal, drawn in Magic and
+       extracted
      - sampling units against the feedback unit, systematic, 0.15 % or less
    * - unit switch
      - bootstrapped NMOS input switch, switches to VREFP, VREFN and VCM, a VCM switch for the

@@ -10,34 +10,28 @@ therefore "extracted array" where it depends on the array, "schematic" for the r
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit 56c907a beside the shared folder, with an empty HOME
-and CI=true, on 2026-12-22, on a machine with 8 cores and no other runs. ``make test`` passed
-its 164 tests. ``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS
-match, the ratio row met and the planted layout fault caught. ``signoff run signoff/stage.toml``
-ended in SIGNOFF PASS: all 37 rows met at their corners and samples, the stretch rows sndr
-(60.63 dB at worst, ff_1p32V_85C) and sfdr (83.54 dB at worst, tt_1p20V_27C) printed, and the
-three planted faults caught: unit3_references_swapped by random_function (96 LSB),
-topplate_switch_half_width by topplate_switch (445.66 ohm at ss_1p08V_m40C) and unit7_skipped
-by logic_bench (24 failures). ``.ci/run`` took 18.8 minutes and exited 0. The README's tables
-and the datasheet's characteristics (doc/characteristics.rst, generated from this run's
-values) hold its figures. The commits after it change documents, the generated datasheet
-figures, the datasheet table's generator and its tests, and the flow's two timing scripts,
-which now source one loader of the routed design. In a fresh clone of the last of them, with an
-empty HOME, ``make test`` passed its 165 tests and the sequencer and flow benches gave the same
-figures (0 failures, 0 unknowns, 43.188 and 0.218 ns of slack, no violation). The last commit
-moves the sampling-phase charge measurement of the noise and model decks into one fragment;
-noise and the model at tt_1p20V_27C then gave the run's figures again (155.97 uV; agreement
-0.0252 LSB, 326.846 fF of parasitic, 48.93 ohm of top-plate switch). The other corners were not
-rerun after it.
+``bash .ci/run`` in a fresh clone of commit 6cc1cf4 beside the shared folder, with an empty HOME
+and CI=true, on 2026-12-23, on a machine with 8 cores and no other runs. ``make test`` passed
+its 211 tests. ``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors and an
+LVS match for the array and its probe cell, unit_ratio 0.0065 to 0.0088 %, centroid 0.000 um,
+enclosure 3.04 aF, and the planted swap feedback_unit_at_edge caught by centroid (27.72 um).
+``signoff run signoff/stage.toml`` ended in SIGNOFF PASS: all 37 rows met at their corners and
+samples, the stretch rows sndr (60.62 dB at worst, ff_1p32V_85C) and sfdr (83.02 dB at worst,
+tt_1p20V_27C) printed, and the three planted faults caught: unit3_references_swapped by
+random_function (96 LSB), topplate_switch_half_width by topplate_switch (445.66 ohm at
+ss_1p08V_m40C) and unit7_skipped by logic_bench (24 failures). ``.ci/run`` took 17.1 minutes
+and exited 0. Among its notes, signoff said of the noise bench that an operating point converged
+only by ngspice's transient fallback. Its run logs show dynamic gmin stepping completing at each
+operating point and the initial solution of the deck's own bias transient, and the noise run of
+commit 25de584 at tt_1p20V_27C, before the array was redrawn, logs the same lines. The README's
+tables and the datasheet's characteristics (doc/characteristics.rst, generated from this run's
+values) hold its figures.
 
-Commit 6d71927 adds each unit's extracted coupling to the summing nodes, about 0.83 fF net, to
-the test-mode comparison, and takes the array's unit names for the noise and testmode decks
-from the layout build. ``signoff sim signoff/stage.toml testmode --corner tt_1p20V_27C`` then
-met testmode at 0.00120 LSB at worst (sample 1) and testmode_gain with fitted gains of 0.99715
-to 1.00604 over the ten samples. The same readings against the devices alone give 0.00126 LSB
-at worst and gains of 0.99098 to 1.00143. ``signoff sim signoff/stage.toml noise --corner
-tt_1p20V_27C`` gave 155.97 uV again. Both ran on the schematic cells with the extracted array,
-and ``make test`` passed its 193 tests. The other corners and the model bench were not rerun.
+Against the sign-off run of commit 56c907a, before the array was enclosed, the shield's
+capacitance to each summing node rose from 86 to 164 fF. The figures that moved: noise 171.4 uV
+at worst (168.8), the residue error 0.051 LSB (0.052), the phase margin 77.0 deg (76.5), dnl
+0.188 LSB (0.219, a different array), testmode 0.0020 LSB (0.0013, now against the extracted
+capacitances), aperture_margin 28.46 mV (26.05), start-up 2.66 us (2.59).
 
 The model's figures at the five corners, from the sign-off run:
 
@@ -55,49 +49,49 @@ The model's figures at the five corners, from the sign-off run:
      - Sampling lag (ps)
    * - tt_1p20V_27C
      - 0.025
-     - 60.93
-     - 83.54
-     - 77.2
-     - 56.2
-     - 99.9
-     - 141.3
-     - 71.5
+     - 60.88
+     - 83.02
+     - 77.0
+     - 54.5
+     - 99.1
+     - 143.3
+     - 73.9
    * - ss_1p08V_m40C
-     - 0.025
-     - 61.13
-     - 84.49
-     - 80.1
-     - 40.2
-     - 58.1
-     - 118.0
-     - 146.8
+     - 0.026
+     - 61.21
+     - 84.25
+     - 79.9
+     - 39.1
+     - 57.5
+     - 119.5
+     - 151.6
    * - ss_1p08V_85C
-     - 0.040
-     - 60.87
-     - 85.35
-     - 73.3
-     - 42.7
-     - 77.8
-     - 147.1
-     - 83.1
+     - 0.038
+     - 60.90
+     - 85.17
+     - 73.1
+     - 41.5
+     - 77.4
+     - 149.0
+     - 85.8
    * - ff_1p32V_m40C
      - 0.020
-     - 61.04
-     - 84.47
-     - 80.4
-     - 75.6
-     - 131.0
-     - 132.9
-     - 68.2
+     - 60.99
+     - 83.42
+     - 80.2
+     - 73.1
+     - 129.9
+     - 134.9
+     - 70.8
    * - ff_1p32V_85C
-     - 0.043
-     - 60.63
-     - 83.58
-     - 70.5
-     - 74.6
-     - 156.4
-     - 168.1
-     - 48.2
+     - 0.042
+     - 60.62
+     - 83.57
+     - 70.3
+     - 72.2
+     - 156.0
+     - 170.5
+     - 50.0
 
 The noise here is at the corner's own temperature; the noise row runs each process corner at
 85 C. Every model run took the stage code of all nine inputs the same as the transistors.
@@ -110,7 +104,7 @@ bench) to its last log, summed over the folders of the sign-off run above by
 ``python3 scripts/cpu_seconds.py``; eight single-threaded runs shared the machine, so a lone run
 is somewhat faster. The flow runs OpenROAD on two cores and the sequencer bench builds with two
 Verilator jobs, so their spans count less than their CPU. The whole ``.ci/run``, builds and tests
-included, used 7,054 CPU seconds (user and system time from ``time``), about 59 minutes on a
+included, used 6,498 CPU seconds (user and system time from ``time``), about 54 minutes on a
 2-core machine against CI's 120.
 
 .. list-table::
@@ -119,75 +113,75 @@ included, used 7,054 CPU seconds (user and system time from ``time``), about 59 
    * - Bench
      - Runs
      - CPU seconds
-     - In the run before
+     - In the run before (56c907a)
    * - convert
      - 5 corners
+     - 1304
      - 1523
-     - 1316
    * - subadc
      - 30 (10 samples at three corners)
+     - 1377
      - 1485
-     - 1429
    * - model
      - 5 corners
+     - 1048
      - 1088
-     - not built
    * - testmode
      - 10 samples
+     - 971
      - 1013
-     - 1021
    * - aperture
      - 2 corners
+     - 320
      - 360
-     - 336
    * - clocks
      - 5 corners
+     - 293
      - 357
-     - 315
    * - startup
      - 10 (two ramps at five corners)
+     - 219
      - 218
-     - 250
    * - random
      - 1 (tt)
+     - 195
      - 212
-     - 217
    * - stability
      - 5 corners
+     - 199
      - 212
-     - 193
    * - noise
      - 3 corners at 85 C
+     - 134
      - 125
-     - 128
    * - flow
      - 1
+     - 104
      - 102
-     - not built
    * - switches
      - 5 corners
+     - 30
      - 31
-     - 35
    * - sequencer
      - 1
      - 13
-     - not built
-   * - array (stage, 10 samples, and signoff/array.toml, 3 corners)
      - 13
-     - 5
+   * - array (stage, 10 samples, and signoff/array.toml with its probe, 3 corners each)
+     - 16
+     - 7
      - 5
    * - planted faults: unit3_references_swapped (random at tt), topplate_switch_half_width
-       (switches, 5 corners), unit7_skipped (sequencer), feedback_plate_under_finger (array)
+       (switches, 5 corners), unit7_skipped (sequencer), feedback_unit_at_edge (array)
      - 10
+     - 257
      - 287
-     - 226
    * - total
      -
+     - 6471
      - 7030
-     - 5472
 
-The model, the flow and the sequencer added about 1,200 seconds; convert's 207 more seconds
-came from sharing the machine with them.
+The enclosed array and its probe cell add seconds. Most other benches took up to 18 % less than
+in the run before, and noise 7 % more; the cause was not looked into.
 
 Runs of the model, the sequencer and the planted faults
 -------------------------------------------------------
@@ -300,6 +294,15 @@ own, while the design changed; the figures are those of that run, not of the sig
 Runs of the enclosed array
 --------------------------
 
+Commit 6d71927 adds each unit's extracted coupling to the summing nodes, about 0.83 fF net, to
+the test-mode comparison, and takes the array's unit names for the noise and testmode decks
+from the layout build. ``signoff sim signoff/stage.toml testmode --corner tt_1p20V_27C`` then
+met testmode at 0.00120 LSB at worst (sample 1) and testmode_gain with fitted gains of 0.99715
+to 1.00604 over the ten samples. The same readings against the devices alone give 0.00126 LSB
+at worst and gains of 0.99098 to 1.00143. ``signoff sim signoff/stage.toml noise --corner
+tt_1p20V_27C`` gave 155.97 uV again. Both ran on the schematic cells with the extracted array,
+and ``make test`` passed its 193 tests. The other corners and the model bench were not rerun.
+
 Commit 9a211db redraws the array: a TopMetal1 ring around every top plate, the summing-node
 fingers in the row gaps, both buses leaving north in shielded channels, a TopMetal2 plane, and P
 and N point-symmetric about the centre tile. ``signoff run signoff/array.toml`` on its tree ended
@@ -310,6 +313,12 @@ inside the outline, the same line gave 23.53 aF and the TopMetal2 line along the
 6.46 aF. The planted swap feedback_unit_at_edge gave 27.72 um on centroid. In a copy with the
 swap applied, ``signoff run signoff/array.toml --only drc,lvs,spec`` found zero DRC errors, an LVS
 match and unit_ratio met, and only centroid failed. All figures come from the extracted layout.
+
+On a copy of commit 6cc1cf4 with tests/faults/topplate_switch_half_width.patch applied, ``signoff
+sim signoff/stage.toml model --corner tt_1p20V_27C`` gave a sampling lag of 163.7 ps and a
+top-plate switch of 110.9 ohm, against 73.9 ps and 49.0 ohm in the sign-off run, with sndr
+60.92 dB and sfdr 84.39 dB (model, from block simulations of the schematic cells with the
+extracted array).
 
 The stage with the new array, each run one ``signoff sim`` on the schematic cells with the
 extracted array:

@@ -18,7 +18,7 @@ symmetric technique of the reference design (see the references below). Everythi
 VINP/VINN --+--> [bootstrap x2] --> gates of the 8 input switches of each side
             |      [unit_switch x16] [fb_switch x2] <-- [unit_logic x8] <-- Q/QB, TEST, TUP, TDN
             |              | bottom plates
-            |      [array, drawn: 2 x (8 + 1) units, dummy ring, shield on VCM]
+            |      [array, drawn: 2 x (8 + 1) units on one centroid, dummies, VCM shield]
             |              | summing nodes, [topplate_switch x2] to VCMI
             |      [ota + SC CMFB] --> VOUTP/VOUTN
             |
@@ -29,7 +29,7 @@ VREFP, VREFN, VCM --> unit switches, CMFB, shield       VREFP_LADDER, VREFN_LADD
 
 ## Results
 
-Every figure below is from one run of `.ci/run` in a clean clone of commit 56c907a on 2026-12-22,
+Every figure below is from one run of `.ci/run` in a clean clone of commit 6cc1cf4 on 2026-12-23,
 which ran `signoff run` on signoff/array.toml and signoff/stage.toml; both ended in SIGNOFF PASS.
 The array is drawn and extracted (capacitance only), and every bench of the stage simulates it;
 the other cells are xschem schematics with estimated wire loads, so signoff calls the stage's
@@ -44,18 +44,18 @@ greatest value.
 |---|---|---|---|---|---|
 | 10-bit output error, stage and ideal back end, typical | 1 LSB | 0 LSB | tt_1p20V_27C | schematic, extracted array | met |
 | 10-bit output error, every corner | 1 LSB | 1 LSB | ss_1p08V_85C | schematic, extracted array | met (see below) |
-| residue error at the end of amplify, input-referred | 0.5 LSB | 0.052 LSB | ff_1p32V_85C | schematic, extracted array | met |
-| differential loop phase margin | 55 deg | 76.5 deg | ff_1p32V_85C | schematic, extracted array | met |
-| common-mode loop phase margin | 55 deg | 81.0 deg | ff_1p32V_85C | schematic, extracted array | met |
-| stage-induced DNL, step errors of the extracted array | 0.5 LSB | 0.219 LSB | tt, sample 3 | extracted array | met |
+| residue error at the end of amplify, input-referred | 0.5 LSB | 0.051 LSB | ff_1p32V_85C | schematic, extracted array | met |
+| differential loop phase margin | 55 deg | 77.0 deg | ff_1p32V_85C | schematic, extracted array | met |
+| common-mode loop phase margin | 55 deg | 81.1 deg | ff_1p32V_85C | schematic, extracted array | met |
+| stage-induced DNL, step errors of the extracted array | 0.5 LSB | 0.188 LSB | tt, sample 9 | extracted array | met |
 | sub-ADC threshold error | 25 mV | 12.5 mV | tt, sample 2 | schematic | met |
-| input-referred noise at 85 C (.noise estimate plus kT/C) | 200 uV | 168.8 uV | ff_1p32V_85C | schematic, extracted array | met |
+| input-referred noise at 85 C (.noise estimate plus kT/C) | 200 uV | 171.4 uV | ff_1p32V_85C | schematic, extracted array | met |
 | power while converting | 4 mW | 1.94 mW | tt_1p20V_27C | schematic, extracted array | met |
-| test-mode unit errors against the array's capacitances | 0.05 LSB | 0.0013 LSB | tt, sample 1 | schematic, extracted array | met |
-| bias start-up after a 1 us or 100 us supply ramp | 5 us | 2.59 us | ss_1p08V_m40C, 1 us | schematic | met |
-| model residue against the transistors | 0.25 LSB | 0.043 LSB | ff_1p32V_85C | model against schematic | met |
+| test-mode unit errors against the extracted array's capacitances | 0.05 LSB | 0.0020 LSB | tt, sample 2 | schematic, extracted array | met |
+| bias start-up after a 1 us or 100 us supply ramp | 5 us | 2.66 us | ss_1p08V_m40C, 1 us | schematic | met |
+| model residue against the transistors | 0.25 LSB | 0.042 LSB | ff_1p32V_85C | model against schematic | met |
 | SNDR, near-Nyquist sine (stretch) | 57 dB | 60.6 dB | ff_1p32V_85C | model | met |
-| SFDR, near-Nyquist sine (stretch) | 70 dB | 83.5 dB | tt_1p20V_27C | model | met |
+| SFDR, near-Nyquist sine (stretch) | 70 dB | 83.0 dB | tt_1p20V_27C | model | met |
 | sequencer bench failures | 0 | 0 | | RTL | met |
 | sequencer outputs unknown after reset | 0 | 0 | | RTL | met |
 | sequencer setup slack, slow and fast, 5 % derate | 0 ns | 43.19 ns | slow | routed netlist | met |
@@ -64,22 +64,22 @@ greatest value.
 
 The output error of 1 LSB at ss_1p08V_85C comes from the input at -499 mV, 0.02 LSB of the
 10-bit scale from a code boundary: an output offset of 0.2 mV, 0.025 LSB at the input, moves it
-across. The residue error row removes the common offset, and its worst is 0.052 LSB.
+across. The residue error row removes the common offset, and its worst is 0.051 LSB.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| residue error, design margin | 0.35 LSB | 0.052 LSB | ff_1p32V_85C | met |
-| noise, design margin | 180 uV | 168.8 uV | ff_1p32V_85C | met |
-| differential and common-mode phase margins, design margin | 60 deg | 76.5 deg | ff_1p32V_85C | met |
-| aperture margin, near-Nyquist sine | 25.75 mV | 26.05 mV | ff_1p32V_85C | met, not closed (below) |
+| residue error, design margin | 0.35 LSB | 0.051 LSB | ff_1p32V_85C | met |
+| noise, design margin | 180 uV | 171.4 uV | ff_1p32V_85C | met, not closed (below) |
+| differential and common-mode phase margins, design margin | 60 deg | 77.0 deg | ff_1p32V_85C | met |
+| aperture margin, near-Nyquist sine | 25.75 mV | 28.46 mV | ff_1p32V_85C | met, not closed (below) |
 | held residue against the output before the next stage samples | 0.05 LSB | 0.014 LSB | ff_1p32V_m40C | met |
 | DAC release after the next stage's input switch is off | 0.1 ns | 0.32 ns | ff_1p32V_85C | met |
 | sub-ADC threshold error over 10 samples at three corners | 18 mV | 13.5 mV | ff_1p32V_85C, sample 2 | met |
 | output error over 24 seeded random inputs | 1 LSB | 0 LSB | tt_1p20V_27C | met |
-| residue error over the seeded random inputs | 0.5 LSB | 0.039 LSB | tt_1p20V_27C | met |
-| fitted test-mode gain | 0.95 to 1.05 | 0.991 | tt, sample 2 | met |
+| residue error over the seeded random inputs | 0.5 LSB | 0.025 LSB | tt_1p20V_27C | met |
+| fitted test-mode gain | 0.95 to 1.05 | 1.009 | tt, sample 2 | met |
 | input switch on-resistance | 480 ohm | 315 ohm | ss_1p08V_85C | met |
 | reference and common-mode switch on-resistance | 3200 ohm | 1610 ohm | ss_1p08V_m40C | met |
 | feedback switch on-resistance | 3000 ohm | 794 ohm | ss_1p08V_m40C | met |
@@ -88,21 +88,25 @@ The project's own rows, from the same run:
 | ph2e ahead of ph2 | 0.5 ns | 0.80 ns | ff_1p32V_85C | met |
 | non-overlap of ph1 and ph2 | 1 ns | 1.17 ns | ff_1p32V_m40C | met |
 | next stage's PH2 ahead of the DAC release | 0.3 ns | 0.44 ns | ff_1p32V_85C | met |
-| largest unit-to-feedback ratio error of the extracted array, no mismatch (signoff/array.toml) | 0.15 % | 0.0053 % | ff_1p32V_85C | met |
+| largest unit-to-feedback ratio error of the extracted array, no mismatch (signoff/array.toml) | 0.15 % | 0.0088 % | ff_1p32V_85C | met |
+| largest distance of a side's or a P/N pair's centroid from the array's, drawn units (signoff/array.toml) | 1 um | 0.000 um | every corner | met |
+| largest coupling of a line beside the array to a summing node, extracted probe cell (signoff/array.toml) | 40 aF | 3.04 aF | every corner | met |
 
-The aperture margin is met by 0.3 mV at ff_1p32V_85C, and the bench locates the code change
-only to half of its 4.8 mV step, so it is not a closed margin; the bootstrap's oxide row is met
-by 0.2 % and the top-plate switch by 9 %, and neither is a closed margin either. All three stand
-in signoff/pending (thin-margins). The three planted faults of the stage were caught:
-unit3_references_swapped by random_function (96 LSB), topplate_switch_half_width by
+The aperture margin is met by 2.7 mV at ff_1p32V_85C, and the bench locates the code change only
+to half of its 4.8 mV step; the bootstrap's oxide row is met by 0.2 %, the top-plate switch by
+9 % and the noise margin by 4.8 %, and none of these is a closed margin. All four stand in
+signoff/pending (thin-margins). The noise rose from 168.8 uV in the run before, because the
+enclosed array's shield adds 78 fF to each summing node. The three planted faults of the stage
+were caught: unit3_references_swapped by random_function (96 LSB), topplate_switch_half_width by
 topplate_switch (445.66 ohm at ss_1p08V_m40C; the same slip moves the model's sampling lag at
-tt_1p20V_27C from 71.5 to 158.4 ps) and unit7_skipped by logic_bench (24 failures); the array's
-planted layout fault was caught by unit_ratio. signoff/pending lists what the review of the
-drawn stage found open: the array's enclosure on TopMetal2 and its centroid, test mode against
-the extracted couplings, a realistic layout fault, the comparators' common-mode range, the
-sub-ADC bench's loads, the amplifier's inner loops and common-mode gain, and a conversion deck
-that stopped on other inputs. The whole CI took 7,054 CPU seconds, about 59 minutes on a 2-core
-machine (doc/runs.rst gives each bench's share).
+tt_1p20V_27C from 73.9 to 163.7 ps in a lone model run on a patched copy) and unit7_skipped by
+logic_bench (24 failures).
+The array's planted layout fault, two entries of the unit map swapped so that the P feedback unit
+sits at the edge, was caught by centroid (27.72 um); it is DRC- and LVS-clean and meets
+unit_ratio. signoff/pending lists what the review of the drawn stage found open: the
+comparators' common-mode range, the sub-ADC bench's loads, the amplifier's inner loops and
+common-mode gain, and a conversion deck that stopped on other inputs. The whole CI took 6,498
+CPU seconds, about 54 minutes on a 2-core machine (doc/runs.rst gives each bench's share).
 
 ## Ports
 
@@ -145,7 +149,8 @@ offset reading, then units 1 to 7 in turn against unit 8, each reading held for 
 | Path | Content |
 |---|---|
 | cells/*.sch | leaf cells as xschem schematics, with the reasons for their sizes beside the devices; the cells that are not drawn carry estimated wire loads as cw* capacitors |
-| layout/array.tcl | the Magic script that draws the unit-capacitor array; layout/array_png.py makes doc/array_layout.png from its GDS |
+| layout/array.tcl | the Magic script that draws the unit-capacitor array and its probe cell (the array with a line beside each edge on every metal, a bench fixture) and writes the probe's schematic and bench fragments; layout/array_png.py makes doc/array_layout.png from its GDS |
+| scripts/array_units.py | writes the array's unit instance names from the layout build for the decks that read them |
 | spice/stage.spice, spice/subadc.spice | the hand-written parents |
 | benches/*.sp | ngspice decks, one a bench; harness.spice, harness_core.spice, amplify.spice, nextstage.spice and idle_test.spice are shared by several, and make_random.py writes random.sp |
 | emmer/ | measurement code that the decks' post scripts run, the error model (model.py, converter.py) and its bench (model_bench.py), with their tests in tests/ |
@@ -156,7 +161,7 @@ offset reading, then units 1 to 7 in turn against unit 8, each reading held for 
 | scripts/cpu_seconds.py | CPU seconds of a sign-off run, bench by bench, for doc/runs.rst |
 | scripts/datasheet_plots.py, scripts/datasheet_table.py | the datasheet's curves and its characteristics table from a sign-off run (`make datasheet`) |
 | signoff/stage.toml | the stage's sign-off configuration; it includes the locked limits in signoff/stage.limits.toml |
-| signoff/array.toml | the drawn array's sign-off configuration: DRC, LVS, extraction and its ratio row |
+| signoff/array.toml | the drawn array's sign-off configuration: DRC, LVS and extraction of the array and its probe cell, and the ratio, centroid and enclosure rows |
 | signoff/pending | every figure not met and every part not built yet, with its reason |
 | sweeps/records.toml | the stage's configuration with the crossing corners and the supply-ramp bench, for the make targets whose results are recorded in doc/runs.rst |
 | doc/ | the datasheet, the design and its budgets, the model, the design review, design failures and the record of runs |
@@ -194,6 +199,7 @@ Longer runs are make targets, and their results are recorded in doc/runs.rst, fa
 | `make ramp` | the whole stage converting after a supply ramp from zero, at the five corners |
 | `make model-records` | the model bench at the five corners, then a 65536-point spectrum and the linearity of every code from each corner's model |
 | `make model-mismatch` | the model bench over fixed-seed mismatch samples at tt_1p20V_27C (SAMPLES, 10 by default) |
+| `make testmode-layout-change` | the testmode bench at tt_1p20V_27C on this tree and on a copy with one unit's top-plate strip widened (tests/cases/unit3_strip_widened.patch), over SAMPLES samples |
 
 `make sequencer-timing` reruns the sequencer's flow and writes its drive timing for the testmode
 bench, and `make datasheet RUN="..."` makes the datasheet's curves and characteristics table from
