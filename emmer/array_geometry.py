@@ -6,8 +6,7 @@ cap_cmim device line holds its lower-left corner, its size and its two terminal 
 
 import numpy as np
 
-SIDES = ("P", "N")
-UNIT_NAMES = [*(str(k) for k in range(1, 9)), "F"]
+from .array_netlist import UNIT_NETS, UNITS
 
 # the kit gives no gradient, so both are stresses of 1 % over 100 um, ten times the kit's random
 # sigma of one unit (1 %/sqrt(area), 0.11 % for 9.08 x 9.08 um)
@@ -33,18 +32,18 @@ def read_units(path):
                 x1, y1 = float(fields[3]), float(fields[4])
                 size = {key: float(value) for key, value in
                         (field.split("=") for field in fields[7:9])}
-                nets = {fields[10].strip('"').upper(), fields[13].strip('"').upper()}
+                nets = frozenset((fields[10].strip('"').upper(), fields[13].strip('"').upper()))
             except (IndexError, ValueError) as error:
                 raise ValueError(f"{path}: cannot read {line.strip()!r}") from error
-            for side in SIDES:
-                for unit in UNIT_NAMES:
-                    if nets == {f"SUM{side}", f"BP{side}{unit}"}:
-                        if (side, unit) in units:
-                            raise ValueError(f"{path}: two devices for unit {side}{unit}")
-                        units[(side, unit)] = (x1 + size["l"] / 2, y1 + size["w"] / 2)
+            key = UNIT_NETS.get(nets)
+            if key is None:
+                continue
+            if key in units:
+                raise ValueError(f"{path}: two devices for unit {''.join(key)}")
+            units[key] = (x1 + size["l"] / 2, y1 + size["w"] / 2)
     if scale is None:
         raise ValueError(f"{path}: no scale line")
-    missing = [f"{side}{unit}" for side in SIDES for unit in UNIT_NAMES if (side, unit) not in units]
+    missing = [side + unit for side, unit in UNITS if (side, unit) not in units]
     if missing:
         raise ValueError(f"{path}: no device for units {', '.join(missing)}")
     return {key: (x * scale, y * scale) for key, (x, y) in units.items()}
@@ -52,7 +51,7 @@ def read_units(path):
 
 def positions(units):
     """Positions in the order p1..p8, pf, n1..n8, nf, as an 18 x 2 array."""
-    return np.array([units[(side, unit)] for side in SIDES for unit in UNIT_NAMES])
+    return np.array([units[key] for key in UNITS])
 
 
 def centroid_offsets(points):

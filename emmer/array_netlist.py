@@ -52,9 +52,12 @@ def summing(side):
     return f"SUM{side.upper()}"
 
 
+# each unit's device joins its side's summing node and its own bottom plate
+UNIT_NETS = {frozenset((summing(side), plate(side, unit))): (side, unit) for side, unit in UNITS}
+
+
 def read_array(path):
     """Unit devices, found by the nets that they join, and plain capacitors of the array."""
-    wanted = {frozenset((summing(side), plate(side, unit))): (side, unit) for side, unit in UNITS}
     devices, couplings = {}, {}
     subcircuits, inside = 0, False
     for line in logical_lines(path):
@@ -71,7 +74,7 @@ def read_array(path):
             continue
 
         if word.startswith("x") and len(fields) > 3 and fields[3].lower() == "cap_cmim":
-            key = wanted.get(frozenset((fields[1].upper(), fields[2].upper())))
+            key = UNIT_NETS.get(frozenset((fields[1].upper(), fields[2].upper())))
             if key is None:
                 continue
             if key in devices:

@@ -8,20 +8,13 @@ import numpy as np
 
 from . import array_geometry
 from .dnl import dnl_lsb, step_errors_lsb
+from .printed import read_columns
 
 UNITS = 18
 
 
 def read_caps(path):
-    values = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields or not fields[0].isdigit():
-                continue
-            if len(fields) != 2 or int(fields[0]) != len(values):
-                raise ValueError(f"{path}: unexpected line {line.strip()!r}")
-            values.append(float(fields[1]))
+    values = [row[0] for row in read_columns(path, 1)]
     if len(values) != UNITS:
         raise ValueError(f"{path}: {len(values)} capacitances, expected {UNITS}")
     caps = np.array(values)

@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from .printed import read_columns
+
 
 def read_lines(path):
     """Source names of the probe's lines, in the order that the deck drives them."""
@@ -18,15 +20,7 @@ def read_lines(path):
 
 
 def read_caps(path, count):
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields or not fields[0].isdigit():
-                continue
-            if len(fields) != 4 or int(fields[0]) != len(rows):
-                raise ValueError(f"{path}: unexpected line {line.strip()!r}")
-            rows.append([float(field) for field in fields[1:]])
+    rows = read_columns(path, 3)
     if len(rows) != count:
         raise ValueError(f"{path}: {len(rows)} lines measured, the probe has {count}")
     caps = np.array(rows)

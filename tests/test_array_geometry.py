@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from emmer import array_geometry, post_array
-
-NAMES = [(side, unit) for side in "PN" for unit in array_geometry.UNIT_NAMES]
+from emmer.array_netlist import UNITS, plate, summing
 
 # p1..p8, pf on the left of a centre at (3, 1), each n unit point-symmetric to its p unit
 P_SITES = [(0, 0), (4, 2), (1, 1), (5, 0), (6, 1), (0, 2), (4, 0), (5, 2), (2, 1)]
@@ -25,12 +24,12 @@ def swapped(first, second):
 def write_ext(path, centres, scale="scale 1000 1 0.5", drop=None):
     lines = ["tech ihp-sg13g2", scale]
     size = 1816
-    for (side, unit), (x, y) in zip(NAMES, centres):
+    for (side, unit), (x, y) in zip(UNITS, centres):
         if (side, unit) == drop:
             continue
         x1, y1 = round(x / 0.005 - size / 2), round(y / 0.005 - size / 2)
         lines.append(f'device csubckt cap_cmim {x1} {y1} {x1 + 1} {y1 + 1} w={size} l={size} "None" '
-                     f'"SUM{side}" 5952 0 "BP{side}{unit}" 0 4802816,8944')
+                     f'"{summing(side)}" 5952 0 "{plate(side, unit)}" 0 4802816,8944')
     lines.append('device csubckt cap_cmim 0 0 1 1 w=1816 l=1816 "None" "SHIELD" 5952 0 "SHIELD" 0 1,1')
     path.write_text("\n".join(lines) + "\n")
 
@@ -43,7 +42,7 @@ def test_positions_known(tmp_path):
     assert points == pytest.approx(np.array(centres), abs=0.006)
 
 
-@pytest.mark.parametrize("drop", [("P", "F"), ("N", "3")])
+@pytest.mark.parametrize("drop", [("p", "f"), ("n", "3")])
 def test_missing_unit_fails(tmp_path, drop):
     path = tmp_path / "array.ext"
     write_ext(path, sites_um(P_SITES), drop=drop)

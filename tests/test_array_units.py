@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from netlist_lines import logical_lines
+from emmer.array_netlist import logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))

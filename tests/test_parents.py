@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from netlist_lines import logical_lines
+from emmer.array_netlist import logical_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARENTS = ["spice/stage.spice", "spice/subadc.spice"]

@@ -3,7 +3,7 @@
 import os
 import re
 
-from netlist_lines import logical_lines
+from emmer.array_netlist import logical_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PINS = ["test"] + [f"tup{unit}" for unit in range(1, 9)] + [f"tdn{unit}" for unit in range(1, 9)]
