@@ -11,7 +11,8 @@ JOBS ?= 2
 SAMPLES ?= 10
 
 .PHONY: all setup layout netlist test sim signoff clean random-corners crossings mismatch-extremes ramp \
-	sequencer-timing datasheet model-records model-mismatch testmode-layout-change
+	sequencer-timing datasheet model-records model-mismatch testmode-layout-change \
+	subadc-neighbours
 
 all: netlist
 
@@ -64,6 +65,13 @@ crossings: setup netlist
 
 ramp: setup netlist
 	signoff sim sweeps/records.toml ramp --corner $(CORNERS) -j $(JOBS) --out build/sweeps/ramp
+
+# the sub-ADC deck of CI and the one among the clock generator and the unit logic, without mismatch
+# at the five corners, their thresholds side by side
+subadc-neighbours: setup netlist
+	signoff sim sweeps/records.toml subadc subadc_neighbours --samples 0 --corner $(CORNERS) \
+		-j $(JOBS) --out build/sweeps/subadc_neighbours
+	python3 -m emmer.subadc_compare build/sweeps/subadc_neighbours/spec
 
 mismatch-extremes: setup netlist
 	signoff sim signoff/stage.toml testmode --corner ss_1p08V_m40C,ff_1p32V_85C \

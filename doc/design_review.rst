@@ -433,7 +433,9 @@ its repair lands, and the run named there is the one that must then cover it.
        14 past 18 mV. subadc runs at 0.6 V only.
      - threshold budget met at one common mode only
      - both preamplifier pairs at one common mode
-     - subadc at 0.57, 0.60 and 0.63 V over its samples (comparator-common-mode)
+     - subadc now searches 0.57, 0.60 and 0.63 V in every run, so subadc_threshold and
+       subadc_budget hold the worst of the three; the comparator is not changed yet
+       (comparator-common-mode)
    * - 30
      - aperture_margin reads 26.05 against 25.75 mV at ff_1p32V_85C, but the code change is
        placed within a 4.8 mV step, so the margin lies anywhere from 23.6 to 28.5 mV; only
@@ -448,7 +450,11 @@ its repair lands, and the run named there is the one that must then cover it.
      - the sub-ADC driven by the stage's clock generator and bias block with their real loads,
        loaded by the unit logic, supplies through their source impedance; then the ladder's
        kickback recovery
-     - subadc (bench-loads, ladder-kickback)
+     - partly repaired: subadc has the bias block with the amplifier on its lines and the
+       supplies and references through their source impedances with the stage's decoupling;
+       the clock generator and the unit logic cost about ten times as much a cycle and run in
+       ``make subadc-neighbours``, whose thresholds are recorded beside subadc's (bench-loads);
+       the taps at their instants of use are the row ladder_tap_error
    * - 32
      - The boosters' loops and the first stage's common-mode loop are never opened, and M5's
        drain-source voltage is GP less FOLDP, two unrelated gate-source voltages: 152 mV at

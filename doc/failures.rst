@@ -468,3 +468,32 @@ Summing-node buses ending at the outline
    23.5 aF to each summing node and its TopMetal2 line 6.5 aF, through the bus ends that stood
    over the edge of the shield planes. The buses now end 3 um inside the outline, and the
    largest coupling of any line is 3.0 aF.
+
+Sub-ADC bench over the common-mode range
+----------------------------------------
+
+Thresholds that depended on the order of the trials
+   With the input stepping 2.5 ns before each latch edge and the comparators taken in turn, the
+   taps were still up to 1.8 mV from their quiet values at the latch edge, and comparators 9 to
+   13 read up to 3 mV apart between tt runs whose trials came in another order. The input now
+   steps 1 ns into the reset phase, and each comparator is searched in consecutive cycles, so
+   that the input moves by millivolts between its trials.
+
+Trapezoidal integration at ss cold
+   With ``method=trap`` the thresholds at tt agreed with those of tight tolerances within 0.25
+   mV on 22 % fewer time points, but both mismatch samples at ss_1p08V_m40C stopped with a step
+   too small on VDD, also with ``xmu=0.4``. The deck keeps gear.
+
+Latch edge after the deck's stop through the clock generator
+   Through the clock generator at a 10 ns period, LAT fell 2.25 ns after CLK rose at
+   ff_1p32V_85C and later still at ss_1p08V_m40C, after the instant at which the search stops to
+   read the decision, so the search found no latch edge. The neighbour deck runs at 20 ns with
+   the input step 6 ns after CLK rises; LAT falls 3.4 ns after CLK at ss_1p08V_m40C.
+
+Step too small on VDD in the neighbour deck
+   With steps of up to 1 ns the neighbour deck stopped at ss_1p08V_m40C with a step too small on
+   VDD at 63 ns. Its steps are 0.2 ns at most, as in the model's threshold search.
+
+Step too small on VDD in the CI deck
+   With ``abstol=1e-10`` mismatch sample 3 at tt_1p20V_27C stopped with a step too small on VDD
+   at 1.24 us. With ``abstol=1e-9``, as in the aperture deck, it ran.

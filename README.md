@@ -152,7 +152,7 @@ offset reading, then units 1 to 7 in turn against unit 8, each reading held for 
 | layout/array.tcl | the Magic script that draws the unit-capacitor array and its probe cell (the array with a line beside each edge on every metal, a bench fixture) and writes the probe's schematic and bench fragments; layout/array_png.py makes doc/array_layout.png from its GDS |
 | scripts/array_units.py | writes the array's unit instance names from the layout build for the decks that read them |
 | spice/stage.spice, spice/subadc.spice | the hand-written parents |
-| benches/*.sp | ngspice decks, one a bench; harness.spice, harness_core.spice, amplify.spice, nextstage.spice and idle_test.spice are shared by several, and make_random.py writes random.sp |
+| benches/*.sp | ngspice decks, one a bench; harness.spice, harness_core.spice, amplify.spice, nextstage.spice and idle_test.spice are shared by several, subadc_search.spice and subadc_saves.spice by the two sub-ADC decks, and make_random.py writes random.sp |
 | emmer/ | measurement code that the decks' post scripts run, the error model (model.py, converter.py) and its bench (model_bench.py), with their tests in tests/ |
 | benches/model/ | the model bench's deck fragments |
 | rtl/sequencer.sv | the test sequencer; rtl/ also holds its Verilator bench with a model of the stage and its Icarus reset test |
@@ -199,6 +199,7 @@ Longer runs are make targets, and their results are recorded in doc/runs.rst, fa
 | `make ramp` | the whole stage converting after a supply ramp from zero, at the five corners |
 | `make model-records` | the model bench at the five corners, then a 65536-point spectrum and the linearity of every code from each corner's model |
 | `make model-mismatch` | the model bench over fixed-seed mismatch samples at tt_1p20V_27C (SAMPLES, 10 by default) |
+| `make subadc-neighbours` | the subadc deck and the sub-ADC among the clock generator and the unit logic, without mismatch at the five corners, their thresholds side by side |
 | `make testmode-layout-change` | the testmode bench at tt_1p20V_27C on this tree and on a copy with one unit's top-plate strip widened (tests/cases/unit3_strip_widened.patch), over SAMPLES samples |
 
 `make sequencer-timing` reruns the sequencer's flow and writes its drive timing for the testmode
