@@ -34,7 +34,7 @@ rrefpl vrefpl_src vrefp_ladder {rref}
 vsrefnl vrefnl_src 0 {vcm-vref}
 rrefnl vrefnl_src vrefn_ladder {rref}
 
-* The clock generator and the unit logic on the outputs cost some ten times as much a cycle, so
+* The clock generator and the unit logic on the outputs cost about eight times as much a cycle, so
 * the latch clock comes through a copy of the generator's own LAT driver and the outputs carry
 * only their own wire; make subadc-neighbours runs the real ones and records the difference.
 vlatch latch_source 0 pulse(0 {dvdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})

@@ -6,7 +6,7 @@ sub-ADC thresholds at three input common modes among the stage's own neighbours
 .csparam tper={tper} tchange={tchange} tedge={tedge} vref={vref}
 .csparam cm_mid={vcm} cm_low={cm_low} cm_high={cm_high} resolution={resolution} max_cycles={max_cycles}
 * decisions are read 0.2 ns before the latch resets, and the run stops 0.3 ns before each input step;
-* LAT falls up to about 2 ns after CLK rises
+* LAT falls up to 3.4 ns after CLK rises (ss_1p08V_m40C)
 .csparam tread_lead=0.2n tlead=0.3n
 * steps of 0.2 ns at most: with 1 ns the run at ss_1p08V_m40C stopped with a step too small on VDD
 .csparam tmax=0.2n

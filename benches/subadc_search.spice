@@ -41,9 +41,8 @@ while k < 14
 end
 setplot const
 
-* Every round gives each open pair one trial, in consecutive cycles of one transient that stops
-* after each round. A stop costs about as much as a new operating point under mismatch, so the
-* search stops once a round and not once a cycle.
+* every round gives each open pair one trial, in consecutive cycles of one transient that stops
+* after the round
 let rounds = 0
 while state[0] < max_cycles
   let first = state[0]

@@ -452,7 +452,7 @@ its repair lands, and the run named there is the one that must then cover it.
        kickback recovery
      - partly repaired: subadc has the bias block with the amplifier on its lines and the
        supplies and references through their source impedances with the stage's decoupling;
-       the clock generator and the unit logic cost about ten times as much a cycle and run in
+       the clock generator and the unit logic cost about eight times as much a cycle and run in
        ``make subadc-neighbours``, whose thresholds are recorded beside subadc's (bench-loads);
        the taps at their instants of use are the row ladder_tap_error
    * - 32

@@ -476,13 +476,13 @@ Thresholds that depended on the order of the trials
    With the input stepping 2.5 ns before each latch edge and the comparators taken in turn, the
    taps were still up to 1.8 mV from their quiet values at the latch edge, and comparators 9 to
    13 read up to 3 mV apart between tt runs whose trials came in another order. The input now
-   steps 1 ns into the reset phase, and each comparator is searched in consecutive cycles, so
-   that the input moves by millivolts between its trials.
+   steps 1 ns into the reset phase, and the thresholds of default and tight tolerances then
+   agreed within 0.5 mV.
 
 Trapezoidal integration at ss cold
    With ``method=trap`` the thresholds at tt agreed with those of tight tolerances within 0.25
-   mV on 22 % fewer time points, but both mismatch samples at ss_1p08V_m40C stopped with a step
-   too small on VDD, also with ``xmu=0.4``. The deck keeps gear.
+   mV on 22 % fewer time points, but one of two mismatch samples at ss_1p08V_m40C stopped with a
+   step too small on VDD, and with ``xmu=0.4`` both did. The deck keeps gear.
 
 Latch edge after the deck's stop through the clock generator
    Through the clock generator at a 10 ns period, LAT fell 2.25 ns after CLK rose at

@@ -798,3 +798,55 @@ convert and aperture. CPU seconds from ``time``.
      - at ss_1p08V_m40C the gate difference at the latch edge with the input on a threshold was
        -8.60 mV after a +0.5 V sample against -1.6 mV after the same input (comparator 1), and
        +8.41 against +1.81 mV (comparator 14); no history effect at ff_1p32V_85C.
+
+Runs of the sub-ADC bench over the common-mode range
+----------------------------------------------------
+
+Lone ``signoff sim`` runs and one hand run of ngspice on a run folder's deck, in a work tree of
+their own, on the schematic cells (the sub-ADC benches hold no array). The machine was shared with
+other runs, which stretched the run folders' spans by up to 2.5 times, so the CPU figures below
+are ngspice's own transient analysis time where they are marked so; a hand run of one deck took
+116 s of user time against 111 s of transient analysis. A cycle is one decision of one comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Bench
+     - Corner
+     - What it showed
+   * - subadc as it was (0.60 V only, 6 passes of 15 cycles)
+     - tt_1p20V_27C
+     - threshold error 2.5 mV, decision 0.600 ns; 42 s span.
+   * - search at 0.57, 0.60 and 0.63 V, one transient a pass, input steps 2.5 ns before the
+       latch edge, bias block with the amplifier and the supply impedances
+     - tt_1p20V_27C
+     - 158 cycles in 10 passes. Comparator 1 at -404.25, -410.25 and -398.25 mV (0.60, 0.57
+       and 0.63 V), comparator 14 at 403.25, 409.25 and 399.25 mV; taps up to 1.77 mV off at
+       the latch edge; 114 s span. With ``trtol=30``, 8,199 time points against 11,598 and
+       thresholds up to 5 mV apart, partly from the other order of the trials.
+   * - the same with the clock generator at 10 ns, the amplifier on its phases and the unit
+       logic
+     - tt_1p20V_27C
+     - first pass of 14 cycles: 2,744 time points and 80.9 s of transient analysis, 5.8 s a
+       cycle against 0.69 s without the clock generator and the unit logic; stopped after the
+       second pass.
+   * - step control, input steps 1 ns into the reset phase, brackets of 0.25 mV
+     - tt_1p20V_27C
+     - against ``reltol=1e-4 trtol=1`` (72,895 time points, 495 s span): the default gear
+       tolerances within 0.50 mV at all 42 thresholds (mean -0.16 mV, 20,119 points, 160 s);
+       ``trtol=15`` 0.75 mV, one beyond 0.5 mV (16,709 points, 138 s); ``trtol=30`` 1.25 mV,
+       six beyond 0.5 mV and three undecided (14,523 points, 118 s); trapezoidal integration
+       0.25 mV, mean 0.00 mV (15,713 points, 128 s).
+   * - one transient a pass, two mismatch samples
+     - ss_1p08V_m40C, ff_1p32V_85C
+     - 212 and 240 cycles, 104 and 117 s of transient analysis at ss; 170 and 178 cycles, 86
+       and 90 s at ff.
+   * - one transient for the whole search, trapezoidal integration, two mismatch samples
+     - ss_1p08V_m40C, ff_1p32V_85C
+     - sample 2 at ss stopped with a step too small on VDD at 876 ns, and both samples did with
+       ``xmu=0.4``; at ff 164 and 176 cycles, 76 and 82 s of transient analysis.
+   * - subadc, mismatch sample 3 by hand
+     - tt_1p20V_27C
+     - with ``abstol=1e-10`` a step too small on VDD at 1.24 us in ``signoff sim``; by hand with
+       ``abstol=1e-9``, 182 cycles in 12 rounds, threshold error 11.1 mV, 116 s user time.
