@@ -66,7 +66,8 @@ xlog7 q14 qb1 test 0 0 ck1 ck1b ck2 ck2b up7 upb7 dn7 dnb7 cm7 cmb7 dvdd 0 unit_
 
 .include ../spice/subadc.spice
 
-.options method=gear reltol=1e-3 klu abstol=1e-10
+* abstol 1e-9 as in subadc; with 1e-10 the run at ff_1p32V_m40C stopped with a step too small on VDD
+.options method=gear reltol=1e-3 klu abstol=1e-9
 .include subadc_saves.spice
 .include subadc_search.spice
 .end

@@ -850,3 +850,71 @@ are ngspice's own transient analysis time where they are marked so; a hand run o
      - tt_1p20V_27C
      - with ``abstol=1e-10`` a step too small on VDD at 1.24 us in ``signoff sim``; by hand with
        ``abstol=1e-9``, 182 cycles in 12 rounds, threshold error 11.1 mV, 116 s user time.
+   * - subadc with 1 ns steps, 10 samples at each of its three corners (commit e3061e2)
+     - tt_1p20V_27C, ss_1p08V_m40C, ff_1p32V_85C
+     - threshold error 7.6 to 15.6 mV at tt, 13.5 to 20.5 mV at ss (samples 7 and 8 past 18 mV)
+       and 6.8 to 14.8 mV at ff; taps 1.00 to 1.32, 0.76 to 1.18 and 2.27 to 3.26 mV off at the
+       latch edge; 164 to 222 cycles; 3,157 s of transient analysis for the 30 runs. Sample 5 at
+       ss stopped with a step too small on VDD at 1.216 us, at the first latch edge after a stop
+       of the search, as had sample 3 at tt with ``abstol=1e-10``; by hand with 0.5 ns steps it
+       ran (threshold error 14.5 mV, 206 cycles, 130 s user time).
+   * - subadc_neighbours (0.2 ns steps, 20 ns cycles)
+     - ff_1p32V_m40C
+     - stopped with a step too small on VDD at 392 ns, with ``abstol=1e-10``; not rerun.
+
+``make subadc-neighbours`` on commit e3061e2 (subadc with 1 ns steps, subadc_neighbours with
+``abstol=1e-10``), without mismatch. Both decks ran the same search, so each threshold is a 1 mV
+bracket's midpoint, and two decks that differ by less than a bracket can read one bracket apart.
+At the four corners that both finished, every one of the 168 thresholds of the neighbour deck lay
+within one bracket of subadc's, 51 of them one bracket apart (19 at tt, most with the neighbour
+deck's outer thresholds 1 mV nearer zero), and the worst error was the same. Figures as
+subadc / subadc_neighbours:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold error (mV)
+     - Common-mode shift (mV)
+     - Slowest decision (ns)
+     - Taps at the latch edge (mV)
+     - Thresholds one bracket apart
+     - Transient analysis (s)
+   * - tt_1p20V_27C
+     - 6.62 / 6.62
+     - 7 / 6
+     - 0.39 / 0.77
+     - 0.95 / 0.69
+     - 19 of 42
+     - 83 / 837
+   * - ss_1p08V_m40C
+     - 14.51 / 14.51
+     - 17 / 16
+     - 0.98 / 1.05
+     - 0.61 / 0.52
+     - 11 of 42
+     - 122 / 960
+   * - ss_1p08V_85C
+     - 7.48 / 7.48
+     - 7 / 8
+     - 0.74 / 1.40
+     - 1.06 / 0.80
+     - 14 of 42
+     - 77 / 858
+   * - ff_1p32V_m40C
+     - 5.78 / none
+     - 5 / none
+     - 0.25 / none
+     - 1.32 / none
+     - none
+     - 88 / stopped
+   * - ff_1p32V_85C
+     - 6.77 / 6.77
+     - 5 / 5
+     - 0.62 / 0.59
+     - 2.18 / 2.08
+     - 7 of 42
+     - 76 / 760
+
+The slowest decision is that of the trial nearest a threshold, so it moves with the search's
+trials as well as with the load of the unit logic.
