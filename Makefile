@@ -32,7 +32,7 @@ build/layout/array.gds: layout/array.tcl
 build/layout/array_units.spice: build/layout/array.gds scripts/array_units.py emmer/array_netlist.py
 	PYTHONPATH=. python3 scripts/array_units.py build/layout/array_magic.spice $@
 
-netlist: layout $(NETLISTS) build/rtl/sequencer.vvp
+netlist: layout $(NETLISTS) build/rtl/sequencer.vvp build/rtl/aperture_search.vvp
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
@@ -44,6 +44,11 @@ build/cells/%.spice: cells/%.sch
 build/rtl/sequencer.vvp: rtl/sequencer.sv benches/testmode_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s testmode_sequencer -o $@ $^
+
+# the aperture bench's search, also through d_cosim
+build/rtl/aperture_search.vvp: benches/aperture_search.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
 
 test: setup netlist
 	python3 -m pytest -q tests
