@@ -2,7 +2,7 @@ aperture: whole stage, code changes of full-scale sine samples placed by a searc
 * Each probe is a full-scale sine at fs/2 that passes one comparator's threshold, rising or falling,
 * at the sampling edge. The search in aperture_search.sv reads the decision on the strobe, 10 ns
 * after the bench clock falls, and sets the next probe's phase and common mode, which ramp in the
-* amplify phase.
+* amplify phase. At fs/2 the slope at each threshold is the limit of a sine just under fs/2.
 .param period=100n
 .param vcm=0.6 vref=0.25 vcmi_next=0.35
 .param rsrc=50 rref=10

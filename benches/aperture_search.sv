@@ -162,7 +162,7 @@ module aperture_search (
         cm_down = 0;
         done = 0;
         theta = 0.0;
-        // warm-up sample on the level opposite the first probe, falling
+        // warm-up sample at the mirror of the first probe, as a sine at fs/2 gives it
         set_phase(phase_for(-threshold(comparator[0]), !rising[0], FIRST_EDGE));
     end
 

@@ -109,6 +109,15 @@ The redundancy of the 3.5-bit stage absorbs 31.25 mV of error at the comparators
 sample and the comparators' decision on a full-scale 5 MHz sine) and 7 mV of stage offset at
 three sigma.
 
+The aperture bench checks the sum on the whole stage at ss_1p08V_m40C and ff_1p32V_85C. A search
+in one transient places the code changes of comparators 8 and 1, for rising and falling inputs at
+input common modes of 0.57, 0.60 and 0.63 V, within 0.5 mV. The static part of each comparator's
+error, half the sum of its rising and falling errors, is added to the 18 mV that subadc_budget
+holds over the mismatch run. The aperture part, half their difference, is taken as measured, and
+the offset as the 7 mV that stage_offset holds over the test mode's mismatch run. Row
+redundancy_sum holds the total to 31.25 mV, and row aperture_margin holds the redundancy left
+after the worst code change to 25.75 mV.
+
 Noise and power
 ---------------
 

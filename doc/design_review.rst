@@ -440,7 +440,8 @@ its repair lands, and the run named there is the one that must then cover it.
        comparators 7 and 8, no mismatch, 0.6 V.
      - a pass that is not evidence
      - code changes within 0.5 mV, an outer comparator, 0.57 and 0.63 V, one redundancy sum
-     - aperture (thin-margins)
+     - aperture (rows aperture_margin and redundancy_sum); mismatch enters the sum through the
+       limits of subadc_budget and stage_offset
    * - 31
      - subadc.sp has ideal supplies, a typed 5 fF load on each output, a bench latch clock
        through a copy of the driver, and bias-line loads that do not match the stage's.

@@ -468,3 +468,29 @@ Summing-node buses ending at the outline
    23.5 aF to each summing node and its TopMetal2 line 6.5 aF, through the bus ends that stood
    over the edge of the shield planes. The buses now end 3 um inside the outline, and the
    largest coupling of any line is 3.0 aF.
+
+Aperture search
+---------------
+
+Time reversal in the search
+   The first search raised its outputs 10 ns after each sampling edge with a delay inside the
+   Verilog. d_cosim then cut the analog step back to that output, ngspice shortened the step
+   further, and Icarus was left ahead of it: 7 time reversals at ff_1p32V_85C and 53 at
+   ss_1p08V_m40C, each logged as an error, so signoff gave no figure. The search now changes its
+   outputs only on a strobe that the bench drives 10 ns after its clock falls, and no reversal
+   has been logged since.
+
+Search closed outside its resolution
+   Closing at 0.44 mV of probe level left 0.525 mV between the array's samples at ss_1p08V_m40C,
+   because the sample read back from the residue lands up to 0.1 mV off the probe's level from
+   probe to probe. The search now closes at 0.38 mV, which gave 0.440 and 0.476 mV.
+
+Aperture margin missed at both corners
+   With each change placed within 0.5 mV, comparator 1 probed at 0.57 and 0.63 V and comparator
+   8 beside it, aperture_margin reads 23.68 mV at ff_1p32V_85C and 14.56 mV at ss_1p08V_m40C
+   against 25.75 mV, and redundancy_sum 34.10 and 43.03 mV against 31.25 mV. The aperture part
+   is 3.24 to 3.65 mV, within its 5.5 mV budget. The cause is comparator 1's static error and its
+   dependence on the input common mode: -14.6 and +10.9 mV at 0.57 and 0.63 V at ss_1p08V_m40C,
+   and +2.3 and +5.2 mV at 0.60 and 0.63 V at ff_1p32V_85C. It is the comparator common-mode
+   fault of the design review. No circuit was changed here, because the comparator is being
+   redesigned with a switched-capacitor front end, and both rows stand in signoff/pending.

@@ -798,3 +798,141 @@ convert and aperture. CPU seconds from ``time``.
      - at ss_1p08V_m40C the gate difference at the latch edge with the input on a threshold was
        -8.60 mV after a +0.5 V sample against -1.6 mV after the same input (comparator 1), and
        +8.41 against +1.81 mV (comparator 14); no history effect at ff_1p32V_85C.
+
+Runs of the aperture search
+---------------------------
+
+The aperture bench now places each code change by a search in one transient (benches/aperture.sp
+and benches/aperture_search.sv). Each probe is a full-scale sine at fs/2 that passes comparator 8
+(+1/32 V) or comparator 1 (-13/32 V), rising or falling, at the sampling edge, at an input common
+mode of 0.57, 0.60 or 0.63 V. The search reads the probed comparator's decision in the amplify
+phase and sets the next probe's phase, and the post script brackets each change between the
+array's samples, read back from the held residue, of the nearest probes decided below and above.
+Every run below is one ``signoff sim`` of aperture, on the schematic cells with the extracted
+array and no mismatch, in the work tree of this change. CPU seconds are user time from ``time``,
+with two runs side by side and other work on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Bench
+     - Corner
+     - What it showed
+   * - aperture as it was (20 conversions, 4.8 mV steps)
+     - ff_1p32V_85C
+     - range_margin_mv 28.46, rising error 2.79 mV, falling -0.39 mV; 207 s.
+   * - aperture, first search, strobed by a delay inside the search
+     - ff_1p32V_85C, ss_1p08V_m40C
+     - no figure: ngspice logged a time reversal of Icarus 7 and 53 times (doc/failures.rst);
+       the searches themselves closed; 57 and 74 conversions, 525 and 581 s.
+   * - aperture, strobed by a bench edge, resolution 0.44 mV
+     - ff_1p32V_85C, ss_1p08V_m40C
+     - no time reversal; resolution_mv 0.491 and 0.525, over the 0.5 mV aimed at, so the search
+       now closes at 0.38 mV; 49 and 54 probes, 395 and 433 s.
+   * - aperture, resolution 0.38 mV (commit 81e90ab)
+     - ff_1p32V_85C, ss_1p08V_m40C
+     - range_margin_mv 23.68 and 14.56 against 25.75, redundancy_sum_mv 34.10 and 43.03 against
+       31.25, both missed; resolution_mv 0.440 and 0.476; 50 and 53 probes, 424 and 429 s.
+
+The offset term of the sum is the limit of the new row stage_offset, the test mode's offset
+reading (every unit at VCM) held within 7 mV as its mean plus and minus three sigma over the
+testmode bench's ten samples. ``signoff sim signoff/stage.toml testmode --corner tt_1p20V_27C
+--samples 10 -j 2`` on this work tree read offsets of -2.50 to 2.52 mV, a mean of -0.58 mV and a
+sigma of 1.54 mV, so -5.20 and 4.04 mV, and met testmode (0.0020 LSB) and testmode_gain (0.9937
+to 1.0086) as before; 868 s for the ten samples. The row holds at tt_1p20V_27C only, as the
+testmode bench runs there, while the sum is taken at ss_1p08V_m40C and ff_1p32V_85C.
+
+The code changes of the last run, as the error of the array's sample at the change from the
+threshold (the middle of its interval):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator, direction
+     - ff, 0.57 V (mV)
+     - ff, 0.60 V (mV)
+     - ff, 0.63 V (mV)
+     - ss, 0.57 V (mV)
+     - ss, 0.60 V (mV)
+     - ss, 0.63 V (mV)
+   * - 8, rising
+     - 3.20
+     - 2.64
+     - 2.43
+     - 3.43
+     - 2.50
+     - 1.88
+   * - 8, falling
+     - -3.78
+     - -3.67
+     - -4.03
+     - -2.65
+     - -2.63
+     - -3.00
+   * - 1, rising
+     - 1.04
+     - 4.40
+     - 7.37
+     - -12.68
+     - 3.37
+     - 12.72
+   * - 1, falling
+     - -3.47
+     - 0.20
+     - 3.12
+     - -16.49
+     - -0.46
+     - 9.02
+
+Half the sum of a comparator's rising and falling errors is its static part, the threshold
+error that does not depend on the input's direction, and half their difference is the aperture
+part. Each is given as its larger magnitude over the interval that the resolution leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_1p32V_85C
+     - ss_1p08V_m40C
+   * - static part, comparator 1 at 0.57 / 0.60 / 0.63 V (mV)
+     - -1.41 / 2.45 / 5.44
+     - -14.79 / 1.65 / 11.08
+   * - static part, comparator 8 at 0.57 / 0.60 / 0.63 V (mV)
+     - -0.46 / -0.67 / -1.01
+     - 0.59 / -0.28 / -0.76
+   * - aperture part, largest (mV)
+     - 3.65 (comparator 8, 0.57 V)
+     - 3.24 (comparator 8, 0.57 V)
+   * - aperture as time, largest (ps)
+     - 268
+     - 246
+   * - array's sample behind the source at the sampling edge (ps)
+     - 216
+     - 361
+   * - LAT rising ahead of the sampling edge (ps)
+     - 22
+     - 52
+   * - longest decision of a probe, LAT to its output (ns)
+     - 0.62
+     - 1.05
+   * - redundancy sum, subadc_budget + static + aperture + stage_offset (mV)
+     - 18 + 5.44 + 3.65 + 7 = 34.10
+     - 18 + 14.79 + 3.24 + 7 = 43.03
+
+The aperture part stays within the 5.5 mV of its budget at both corners: the comparators take the
+input 0.17 to 0.27 ns ahead of the array, against 0.35 ns. The margin is lost to the outer
+comparator's static error and its dependence on the input common mode, which the comparator's
+design review found in the sub-ADC bench (14.5 mV at 0.57 V at ss_1p08V_m40C there, 14.6 mV here).
+At ff_1p32V_85C the outer comparator's static error is 2.3 mV at 0.60 V and 5.2 mV at 0.63 V.
+Neither the decision time nor LAT's lead moves a change between rising and falling inputs, so
+neither takes any of the static part. With the static parts of 0.60 V at every common mode the
+sum would be 31.1 mV at ff_1p32V_85C and 29.9 mV at ss_1p08V_m40C; it is conservative, because
+the subadc_budget limit already holds each comparator's systematic error at 0.60 V, which the
+measured static part counts again.
+
+The search's cost is set by its conversions, about 8.3 CPU-s each here. The two corners took
+853 s against 320 s before. Comparator 8 at 0.57 and 0.63 V took 13 and 14 probes (about
+110 s a corner) and moved its static part by at most 0.5 mV; comparator 1 at 0.57 and 0.63 V
+took 16 and 24 probes, the most where its threshold moves furthest. Each halving of the
+resolution costs about one probe a class, 12 conversions or about 100 s a corner.

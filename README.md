@@ -73,7 +73,7 @@ The project's own rows, from the same run:
 | residue error, design margin | 0.35 LSB | 0.051 LSB | ff_1p32V_85C | met |
 | noise, design margin | 180 uV | 171.4 uV | ff_1p32V_85C | met, not closed (below) |
 | differential and common-mode phase margins, design margin | 60 deg | 77.0 deg | ff_1p32V_85C | met |
-| aperture margin, near-Nyquist sine | 25.75 mV | 28.46 mV | ff_1p32V_85C | met, not closed (below) |
+| aperture margin, near-Nyquist sine | 25.75 mV | 28.46 mV | ff_1p32V_85C | met by the bench of this run; missed by the resolved bench (below) |
 | held residue against the output before the next stage samples | 0.05 LSB | 0.014 LSB | ff_1p32V_m40C | met |
 | DAC release after the next stage's input switch is off | 0.1 ns | 0.32 ns | ff_1p32V_85C | met |
 | sub-ADC threshold error over 10 samples at three corners | 18 mV | 13.5 mV | ff_1p32V_85C, sample 2 | met |
@@ -92,10 +92,14 @@ The project's own rows, from the same run:
 | largest distance of a side's or a P/N pair's centroid from the array's, drawn units (signoff/array.toml) | 1 um | 0.000 um | every corner | met |
 | largest coupling of a line beside the array to a summing node, extracted probe cell (signoff/array.toml) | 40 aF | 3.04 aF | every corner | met |
 
-The aperture margin is met by 2.7 mV at ff_1p32V_85C, and the bench locates the code change only
-to half of its 4.8 mV step; the bootstrap's oxide row is met by 0.2 %, the top-plate switch by
-9 % and the noise margin by 4.8 %, and none of these is a closed margin. All four stand in
-signoff/pending (thin-margins). The noise rose from 168.8 uV in the run before, because the
+The aperture bench of this run located the code change only to half of its 4.8 mV step, at one
+common mode and on comparators 7 and 8. Its successor places each change within 0.5 mV, probes
+comparator 1 as well at 0.57, 0.60 and 0.63 V, and misses aperture_margin (23.68 and 14.56 mV)
+and the new redundancy_sum row (34.10 and 43.03 mV against 31.25) at ff_1p32V_85C and
+ss_1p08V_m40C, through comparator 1's common-mode dependence (doc/runs.rst); both stand in
+signoff/pending. The bootstrap's oxide row is met by 0.2 %, the top-plate switch by 9 % and the
+noise margin by 4.8 %, and none of these is a closed margin. All three stand in signoff/pending
+(thin-margins). The noise rose from 168.8 uV in the run before, because the
 enclosed array's shield adds 78 fF to each summing node. The three planted faults of the stage
 were caught: unit3_references_swapped by random_function (96 LSB), topplate_switch_half_width by
 topplate_switch (445.66 ohm at ss_1p08V_m40C; the same slip moves the model's sampling lag at
