@@ -433,7 +433,8 @@ its repair lands, and the run named there is the one that must then cover it.
        14 past 18 mV. subadc runs at 0.6 V only.
      - threshold budget met at one common mode only
      - both preamplifier pairs at one common mode
-     - subadc at 0.57, 0.60 and 0.63 V over its samples (comparator-common-mode)
+     - subadc at 0.57, 0.60 and 0.63 V over its samples (comparator-common-mode); the fourth
+       attempt is on branch cmp, reviewed as findings 36 to 38, not landed
    * - 30
      - aperture_margin reads 26.05 against 25.75 mV at ff_1p32V_85C, but the code change is
        placed within a 4.8 mV step, so the margin lies anywhere from 23.6 to 28.5 mV; only
@@ -449,7 +450,8 @@ its repair lands, and the run named there is the one that must then cover it.
      - the sub-ADC driven by the stage's clock generator and bias block with their real loads,
        loaded by the unit logic, supplies through their source impedance; then the ladder's
        kickback recovery
-     - subadc (bench-loads, ladder-kickback)
+     - subadc (bench-loads, ladder-kickback); the search over three common modes on the real
+       amplifier and supply impedances, with the taps measured, is on branch sab, not landed
    * - 32
      - The boosters' loops and the first stage's common-mode loop are never opened, and M5's
        drain-source voltage is GP less FOLDP, two unrelated gate-source voltages: 152 mV at
@@ -481,3 +483,57 @@ its repair lands, and the run named there is the one that must then cover it.
      - margins and upkeep
      - each with the repair of its block
      - the rows named above (review-lesser)
+
+Review of the fourth comparator attempt
+---------------------------------------
+
+The fourth attempt at the comparator's input common mode (doc/failures.rst) samples the input and
+the taps on capacitors, stores each pair's offset on its gates while tracking, and makes its
+switch phases from LAT in a timing cell of its own, so the sub-ADC keeps its ports. Its commit
+ca14248 on branch cmp went to one reviewer who had only the specification and the changed design,
+and who worked cases with fifteen ngspice runs of its own (2,920 CPU-s). The change has not
+landed, so no run of the project covers these cases yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+   * - 36
+     - The timing cell puts 14 gate stages between LAT and the latch's own clock, which rises
+       2.15 ns after LAT at ss_1p08V_m40C and 1.41 ns at ff_1p32V_85C. The subadc bench prints
+       decisions 3.16 to 3.40 ns after LAT at ss_1p08V_m40C over four mismatch samples, and in a
+       deck with the clock generator and the unit logic unit 1's DN rose 4.69 ns after LAT,
+       1.56 ns into amplify. The plates settle within 0.6 ns of the hold phase, so about 1.1 ns
+       of the delay is not needed.
+     - breaks the plan's 1 ns decision, takes settling time from amplify; no row reads it
+     - not landed; the delay is to be cut to what the plates need and a row set on decision_ns
+       against the time from LAT to PH2
+   * - 37
+     - The timing cell runs on VDD, the analog supply, while the corners give DVDD to the clock
+       and switch logic. It draws 1.8 and 2.5 pC from VDD at LAT rising (ss_1p08V_m40C and
+       ff_1p32V_85C), the array's sampling edge, and the latches another 1.2 and 1.6 pC.
+     - breaks the supply plan; the effect on the residue is not shown
+     - not landed; the cell is to move to DVDD through a new sub-ADC port, then convert at
+       ss_1p08V_m40C and ff_1p32V_85C
+   * - 38
+     - The design's own subadc bench holds the input common mode at 0.6 V. In the reviewer's
+       deck the design's thresholds moved 0.04 mV (ss_1p08V_m40C) and 0.02 mV (ff_1p32V_85C)
+       from 0.57 to 0.63 V, so the design holds, but the requirement is untested.
+     - the common-mode range is not a row
+     - the search over three common modes (branch sab) covers it once both land
+
+The reviewer found no fault in the order of the phases, the charge left from the previous sample
+(comparator 7's gates agreed within 1 uV after a +500 mV and a -500 mV sample at both corners),
+the nominal thresholds (within 1.5 mV at tt and ss_1p08V_m40C), the headroom of the tails and
+gates, the ladder's recovery (within 0.6 mV 10 ns into tracking and 0.06 mV at 20 ns), or the
+outputs and the unit logic's break-before-make. Over four mismatch samples the worst threshold
+error was 9.5 mV at ss_1p08V_m40C and 13.5 mV at ff_1p32V_85C (sigma 5.1 mV), because the gain
+from the input to the latch is only about 1.2. The design's subadc run cost 205 to 230 CPU-s, about
+6,600 CPU-s for CI's 30 runs, which CI cannot carry. The reviewer did not run aperture, convert,
+the two other corners, the crossings, power or noise, and estimated the clock phases' loads in
+its deck; the input kickback at the sampling edge (up to 113 mV differential at ff_1p32V_85C
+through 50 ohm with no array) was not checked with the array attached.

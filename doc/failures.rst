@@ -494,3 +494,27 @@ Aperture margin missed at both corners
    and +2.3 and +5.2 mV at 0.60 and 0.63 V at ff_1p32V_85C. It is the comparator common-mode
    fault of the design review. No circuit was changed here, because the comparator is being
    redesigned with a switched-capacitor front end, and both rows stand in signoff/pending.
+
+Sub-ADC on its real neighbours
+------------------------------
+
+Real neighbourhood too costly for the mismatch runs
+   The sub-ADC driven by the clock generator at 100 ns, with the idle amplifier on the bias block
+   and the seven unit logics on the comparator outputs, cost 6.3 CPU-s a cycle at tt_1p20V_27C,
+   against 0.45 s for the bench's own latch driver at 10 ns, because the clock generator's edges
+   take about 220 time steps a cycle and the unit logic doubles the cost of a step. A 20 ns clock
+   still cost 4.9 s a cycle, and ``trtol=30`` cut it to 1.6 s but moved thresholds by up to
+   1.25 mV. A search needs about 5 decisions a comparator and common mode, so the 30 mismatch runs
+   of subadc_budget over three common modes would need some 28,000 CPU-s on the real neighbours.
+   The mismatch runs keep the bench's latch driver and output loads (signoff/pending,
+   bench-loads), and the real neighbourhood is to run outside CI without mismatch.
+
+Comparator common mode, fourth attempt (not landed yet)
+   The comparator samples the input and its taps on capacitors and holds each pair's offset on
+   its gates while tracking, with its switch phases made from LAT by a timing cell inside the
+   sub-ADC, so no NMOS gate takes VIN and the sub-ADC keeps its ports. Without mismatch its
+   thresholds stay within 2.5 mV at 0.57, 0.60 and 0.63 V at tt_1p20V_27C, ss_1p08V_m40C and
+   ff_1p32V_85C, and its review found no charge left from the previous sample. It has not
+   landed, because its review found the decision 3.2 to 3.4 ns after LAT at ss_1p08V_m40C and the
+   timing cell on VDD (design review, findings 36 and 37), and because a subadc run costs 205 to
+   230 CPU-s, about 6,600 CPU-s for CI's 30 runs at one common mode.

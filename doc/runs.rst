@@ -936,3 +936,59 @@ The search's cost is set by its conversions, about 8.3 CPU-s each here. The two 
 110 s a corner) and moved its static part by at most 0.5 mV; comparator 1 at 0.57 and 0.63 V
 took 16 and 24 probes, the most where its threshold moves furthest. Each halving of the
 resolution costs about one probe a class, 12 conversions or about 100 s a corner.
+
+Runs of the sub-ADC's neighbourhood and the fourth comparator attempt
+---------------------------------------------------------------------
+
+Hand runs of ngspice on a copy of the subadc run folder's deck (commit 8088085, schematic cells,
+tt_1p20V_27C, mismatch sample 1, six decks side by side), for the cost of a cycle on the real
+neighbours. User CPU seconds from ``time``. A cycle is one latch decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 14 22
+
+   * - Deck
+     - Cycles
+     - CPU-s
+     - CPU-s a cycle
+   * - the subadc deck's first pass: bench latch driver at 10 ns, typed loads
+     - 15
+     - 6.9
+     - 0.45
+   * - clock generator at 100 ns, idle amplifier on the bias block, seven unit logics on the
+       outputs, supplies through 1 and 0.1 ohm, maximum step 2 ns
+     - 6
+     - 38.1
+     - 6.3
+   * - the same without the unit logic
+     - 6
+     - 19.7
+     - 3.3
+   * - the same without the unit logic and the amplifier
+     - 6
+     - 18.4
+     - 3.1
+   * - the whole neighbourhood with the clock at 20 ns
+     - 30
+     - 148.0
+     - 4.9
+   * - the whole neighbourhood with ``trtol=30`` (decisions not compared)
+     - 6
+     - 9.8
+     - 1.6
+
+Work on branches, not landed in this commit:
+
+- Branch sab searches all three common modes in one run on the bias block with the real
+  amplifier and the supplies through their source impedances, and measures the taps. Its thirty
+  runs on the present comparator (its own run folder, commit e3061e2) gave a worst threshold error
+  of 7.6 to 15.6 mV at tt_1p20V_27C and 13.5 to 20.5 mV at ss_1p08V_m40C (two of nine samples past
+  18 mV, at 0.57 and 0.63 V), tap errors at the latch edge of 0.76 to 1.32 mV at those corners and
+  2.93 mV at ff_1p32V_85C, and 86 to 117 CPU-s a run. One sample at ss_1p08V_m40C stopped on a
+  failed measure, which the branch has still to list or mend.
+- Branch cmp holds the fourth comparator attempt. Hand runs of the old six-pass search with the
+  input common mode set by hand gave, without mismatch, 2.5, 2.5 and 1.5 mV at 0.57, 0.60 and
+  0.63 V at ss_1p08V_m40C (decisions 3.14 to 3.32 ns), 2.5 mV at each at ff_1p32V_85C (1.92 to
+  1.97 ns) and 2.5, 2.5 and 1.5 mV at tt_1p20V_27C (2.25 to 2.33 ns). Its review's runs are in
+  the design review (findings 36 to 38).
