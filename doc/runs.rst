@@ -981,11 +981,12 @@ neighbours. User CPU seconds from ``time``. A cycle is one latch decision.
 Work on branches, not landed in this commit:
 
 - Branch sab searches all three common modes in one run on the bias block with the real
-  amplifier and the supplies through their source impedances, and measures the taps. Its thirty
-  runs on the present comparator (its own run folder, commit e3061e2) gave a worst threshold error
+  amplifier and the supplies through their source impedances, and measures the taps. Of the thirty
+  runs of its run folder on the present comparator (commit e3061e2), the 23 that had finished
+  when the folder was read gave a worst threshold error
   of 7.6 to 15.6 mV at tt_1p20V_27C and 13.5 to 20.5 mV at ss_1p08V_m40C (two of nine samples past
   18 mV, at 0.57 and 0.63 V), tap errors at the latch edge of 0.76 to 1.32 mV at those corners and
-  2.93 mV at ff_1p32V_85C, and 86 to 117 CPU-s a run. One sample at ss_1p08V_m40C stopped on a
+  2.93 mV in the first sample at ff_1p32V_85C; the branch's own runs cost 86 to 117 CPU-s a run. One sample at ss_1p08V_m40C stopped on a
   failed measure, which the branch has still to list or mend.
 - Branch cmp holds the fourth comparator attempt. Hand runs of the old six-pass search with the
   input common mode set by hand gave, without mismatch, 2.5, 2.5 and 1.5 mV at 0.57, 0.60 and
