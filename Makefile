@@ -75,7 +75,7 @@ ramp: setup netlist
 # at the five corners, their thresholds side by side
 subadc-neighbours: setup netlist
 	signoff sim sweeps/records.toml subadc subadc_neighbours --samples 0 --corner $(CORNERS) \
-		-j $(JOBS) --out build/sweeps/subadc_neighbours
+		--at cm_low=0.57 --at cm_high=0.63 -j $(JOBS) --out build/sweeps/subadc_neighbours
 	python3 -m emmer.subadc_compare build/sweeps/subadc_neighbours/spec
 
 mismatch-extremes: setup netlist

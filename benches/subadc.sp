@@ -1,7 +1,9 @@
-sub-ADC thresholds at three input common modes
+sub-ADC thresholds at one or three input common modes
 
+* cm_low and cm_high are left out of the search while they equal vcm; the rows of the slow and
+* fast corners set them to 0.57 and 0.63 V
 .param tper=10n tchange=1n tedge=150p rsrc=50 rref=10
-.param vcm=0.6 vref=0.25 cm_low=0.57 cm_high=0.63
+.param vcm=0.6 vref=0.25 cm_low={vcm} cm_high={vcm}
 .param resolution=1m max_cycles=400
 .csparam tper={tper} tchange={tchange} tedge={tedge} vref={vref}
 .csparam cm_mid={vcm} cm_low={cm_low} cm_high={cm_high} resolution={resolution} max_cycles={max_cycles}

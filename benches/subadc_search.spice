@@ -8,13 +8,29 @@ let levels = vector(3)
 let levels[0] = cm_mid
 let levels[1] = cm_low
 let levels[2] = cm_high
+* a common mode set equal to the middle one is left out
+let active = vector(3)*0 + 1
+if cm_low = cm_mid
+  let active[1] = 0
+end
+if cm_high = cm_mid
+  let active[2] = 0
+end
 let start = vector(42)*0
 let low = vector(42)*0
 let high = vector(42)*0
 let haslow = vector(42)*0
 let hashigh = vector(42)*0
+* the middle pairs widen from 2 mV, since mismatch spreads their thresholds by about 4 mV; the
+* others start within about a millivolt of theirs and widen from 1 mV
 let reach = vector(42)*0 + resolution/2
+let k = 0
+while k < 14
+  let reach[k] = resolution
+  let k = k + 1
+end
 let ready = vector(42)*0
+let closed = vector(42)*0
 let rises = vector(max_cycles)*0
 let falls = vector(max_cycles)*0
 let tested = vector(max_cycles)*0
@@ -195,20 +211,64 @@ while state[0] < max_cycles
     break
   end
 
-  * a closed middle pair opens its comparator's other common modes from its threshold
-  let k = 0
-  while k < 14
-    if ready[k + 14] = 0
-      if haslow[k] + hashigh[k] = 2
-        if high[k] - low[k] < resolution*1.000001
-          let start[k + 14] = (low[k] + high[k])/2
-          let start[k + 28] = start[k + 14]
-          let ready[k + 14] = 1
-          let ready[k + 28] = 1
-        end
+  let i = 0
+  while i < 42
+    if haslow[i] + hashigh[i] = 2
+      if high[i] - low[i] < resolution*1.000001
+        let closed[i] = 1
       end
     end
-    let k = k + 1
+    let i = i + 1
+  end
+
+  * The other common modes of a comparator open once its middle pair and the same common mode of
+  * its inward neighbour are closed, and start from the middle threshold moved by the shift
+  * extrapolated from its inward neighbours. The shift grows smoothly towards the outer
+  * comparators (16 mV for comparators 1 and 14 at 0.57 V at ss_1p08V_m40C), so a start from the
+  * middle threshold alone costs the outer pairs several widening trials.
+  let m = 1
+  while m < 3
+    if active[m] > 0
+      let k = 0
+      while k < 14
+        let i = 14*m + k
+        let inner = k + 1
+        let further = k + 2
+        if k > 6
+          let inner = k - 1
+          let further = k - 2
+        end
+        let open = 0
+        if ready[i] = 0
+          if closed[k] > 0
+            let open = 1
+            if k <> 6
+              if k <> 7
+                let open = closed[14*m + inner]
+              end
+            end
+          end
+        end
+        if open > 0
+          let middle = (low[k] + high[k])/2
+          let predicted = 0
+          if k <> 6
+            if k <> 7
+              let inner_shift = (low[14*m + inner] + high[14*m + inner])/2 - (low[inner] + high[inner])/2
+              let predicted = inner_shift
+              if abs(k - 6.5) > 2
+                let further_shift = (low[14*m + further] + high[14*m + further])/2 - (low[further] + high[further])/2
+                let predicted = 2*inner_shift - further_shift
+              end
+            end
+          end
+          let start[i] = middle + predicted
+          let ready[i] = 1
+        end
+        let k = k + 1
+      end
+    end
+    let m = m + 1
   end
 end
 
@@ -271,6 +331,10 @@ while i < 42
   let m = floor(i/14)
   let k = i - 14*m
   let j = k + 1
+  if active[m] = 0
+    let i = i + 1
+    continue
+  end
   if haslow[i] + hashigh[i] < 2
     let unresolved = unresolved + 1
   else
@@ -295,9 +359,9 @@ while i < 42
       echo "threshold_high_cm_mv_$&j = $&printed"
     end
     if m > 0
-      if ready[i] > 0
-        if abs(value - start[i]) > shift
-          let shift = abs(value - start[i])
+      if closed[k] > 0
+        if abs(value - (low[k] + high[k])/2) > shift
+          let shift = abs(value - (low[k] + high[k])/2)
         end
       end
     end
@@ -309,15 +373,21 @@ let mid_error = error[0]*1e3
 let low_error = error[1]*1e3
 let high_error = error[2]*1e3
 echo "threshold_error_mid_cm_mv = $&mid_error"
-echo "threshold_error_low_cm_mv = $&low_error"
-echo "threshold_error_high_cm_mv = $&high_error"
+if active[1] > 0
+  echo "threshold_error_low_cm_mv = $&low_error"
+end
+if active[2] > 0
+  echo "threshold_error_high_cm_mv = $&high_error"
+end
 echo "unresolved = $&unresolved"
 * an unresolved threshold leaves the worst error unprinted, so that no row passes on it
 if unresolved = 0
   let worst = vecmax(error)*1e3
   echo "threshold_error_mv = $&worst"
-  let shift_mv = shift*1e3
-  echo "cm_shift_mv = $&shift_mv"
+  if active[1] + active[2] > 0
+    let shift_mv = shift*1e3
+    echo "cm_shift_mv = $&shift_mv"
+  end
 end
 let step_mv = step*1e3
 echo "step_mv = $&step_mv"
