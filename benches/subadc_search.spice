@@ -22,7 +22,7 @@ let high = vector(42)*0
 let haslow = vector(42)*0
 let hashigh = vector(42)*0
 * the middle pairs widen from 2 mV, since mismatch spreads their thresholds by about 4 mV; the
-* others start within about a millivolt of theirs and widen from 1 mV
+* others start within a few millivolts of theirs and widen from 1 mV
 let reach = vector(42)*0 + resolution/2
 let k = 0
 while k < 14
@@ -211,6 +211,7 @@ while state[0] < max_cycles
     break
   end
 
+  * closed pairs
   let i = 0
   while i < 42
     if haslow[i] + hashigh[i] = 2
@@ -221,11 +222,10 @@ while state[0] < max_cycles
     let i = i + 1
   end
 
-  * The other common modes of a comparator open once its middle pair and the same common mode of
-  * its inward neighbour are closed, and start from the middle threshold moved by the shift
-  * extrapolated from its inward neighbours. The shift grows smoothly towards the outer
-  * comparators (16 mV for comparators 1 and 14 at 0.57 V at ss_1p08V_m40C), so a start from the
-  * middle threshold alone costs the outer pairs several widening trials.
+  * a low or high pair opens once its middle pair and the same common mode of its inward
+  * neighbour are closed, and starts from its middle threshold moved by the shift extrapolated
+  * from the inward neighbours; the shift grows towards the outer comparators (16 mV for 1 and 14
+  * at 0.57 V at ss_1p08V_m40C), and a start from the middle threshold cost them several trials
   let m = 1
   while m < 3
     if active[m] > 0
