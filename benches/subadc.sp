@@ -9,9 +9,9 @@ sub-ADC thresholds at one or three input common modes
 .csparam cm_mid={vcm} cm_low={cm_low} cm_high={cm_high} resolution={resolution} max_cycles={max_cycles}
 * decisions are read 0.2 ns before the latch resets, and the run stops 0.3 ns before each input step
 .csparam tread_lead=0.2n tlead=0.3n
-* steps of 0.25 ns at most: with 1 ns and then 0.5 ns, mismatch samples at ss_1p08V_m40C stopped
-* with a step too small on VDD at the end of a latch decision
-.csparam tmax=0.25n
+* steps of 0.5 ns at most: with 1 ns one mismatch sample at ss_1p08V_m40C stopped with a step
+* too small on VDD at the first latch edge after a stop of the search
+.csparam tmax=0.5n
 * taps are judged where the comparators use them: at the latch edge (tap_edge 1) for the
 * preamplified latch, as LAT falls (tap_edge -1) for a front end that lands on the taps during LAT
 .csparam tap_edge=1 tap_delay=0
@@ -70,9 +70,8 @@ xsubadc vinp vinn vrefp_ladder vrefn_ladder lat vbcmp q1 q2 q3 q4 q5 q6 q7 q8 q9
 
 .include ../spice/subadc.spice
 
-* abstol 1e-8: at 1e-10 one mismatch sample at tt_1p20V_27C, and at 1e-9 one at ss_1p08V_m40C,
-* stopped with a step too small on VDD at the end of a latch decision
-.options method=gear reltol=1e-3 klu abstol=1e-8
+* abstol 1e-9: at 1e-10 one mismatch sample at tt_1p20V_27C stopped with a step too small on VDD
+.options method=gear reltol=1e-3 klu abstol=1e-9
 .include subadc_saves.spice
 .include subadc_search.spice
 .end

@@ -532,7 +532,10 @@ Thresholds that depended on the order of the trials
 Trapezoidal integration at ss cold
    With ``method=trap`` the thresholds at tt agreed with those of tight tolerances within 0.25
    mV on 22 % fewer time points, but one of two mismatch samples at ss_1p08V_m40C stopped with a
-   step too small on VDD, and with ``xmu=0.4`` both did. The deck keeps gear.
+   step too small on VDD, and with ``xmu=0.4`` both did. On the later search, with brackets of
+   0.25 mV and no mismatch, it cost 22 % less than gear but read comparator 12 at 0.63 V at
+   ss_1p08V_m40C 0.75 mV from the tight tolerances on the same number of cycles. The deck keeps
+   gear.
 
 Latch edge after the deck's stop through the clock generator
    Through the clock generator at a 10 ns period, LAT fell 2.25 ns after CLK rose at
@@ -547,3 +550,35 @@ Step too small on VDD in the neighbour deck
 Step too small on VDD in the CI deck
    With ``abstol=1e-10`` mismatch sample 3 at tt_1p20V_27C stopped with a step too small on VDD
    at 1.24 us. With ``abstol=1e-9``, as in the aperture deck, it ran.
+
+Step too small on VDD at the end of a latch decision
+   The search that opens the outer common modes from their inward neighbours stops the transient
+   28 to 39 times a run instead of 10 to 12. With steps of up to 0.5 ns, mismatch sample 10 at
+   ss_1p08V_m40C stopped with a step too small on VDD at 1.426 us, 1.2 ns after LAT rose in the
+   first cycle after a stop, and so it did with the default sparse solver and with ``itl4=50``.
+   Steps of up to 0.25 ns ran that sample but stopped sample 2 at 916 ns, and steps of 0.25 ns
+   with ``abstol=1e-8`` ran sample 2 but stopped samples 9 and 10 at 1.446 and 1.276 us. Every
+   stop came about 1 ns after LAT rose at ss_1p08V_m40C, as the latches reached the rails, and
+   not always in the first cycle after a stop of the search. Newton's iterations there failed
+   down to steps of 1e-22 s, with the rppd models warning of voltages past their vmax. Neither
+   change removed the stops, so the deck keeps 0.5 ns and ``abstol=1e-9``. The cause is not found
+   yet, and one or two of the ten samples at ss_1p08V_m40C stop with any of these settings.
+
+Cost of the three-common-mode search
+   The 30 runs of subadc_budget and ladder_tap_error took 3,157 CPU-s at 164 to 222 cycles a
+   run, against the 1,500 that CI's 7,500 leaves them. The typical corner now searches 0.60 V
+   only, the middle pairs widen from 2 mV, and the 0.57 and 0.63 V pairs start from a shift
+   extrapolated from their inward neighbours. That cut the cycles to 50 to 68 a run at typical
+   and 132 to 186 at the two other corners, about 3,700 for the 30 runs or about 2,050 CPU-s at
+   the idle rate of 0.55 CPU-s a cycle, still past the budget. The remaining cycles are close to
+   the search's floor (two a pair and about 4.5 for a middle pair under mismatch), and the
+   per-cycle savings tried either moved thresholds past 0.5 mV (trapezoidal integration, looser
+   ``trtol``) or saved little (steps of 1 ns, ``vntol``, a 6 ns cycle).
+
+Tap error with the order of the trials
+   The tap error is read at the latch edges of the search's own cycles, so it follows the input
+   steps that the search happens to make. Without mismatch at ss_1p08V_m40C it read 0.56 mV on
+   the old order and 1.19 mV on the new one, and on the new order the tight tolerances read
+   0.65 mV where the default ones read 1.19 mV. The figure is therefore good to about 0.5 mV,
+   and a tap row closer to its limit than that needs a fixed input sequence.
+

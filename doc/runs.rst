@@ -1113,3 +1113,130 @@ subadc / subadc_neighbours:
 
 The slowest decision is that of the trial nearest a threshold, so it moves with the search's
 trials as well as with the load of the unit logic.
+
+Sub-ADC search within CI's time
+-------------------------------
+
+``signoff sim signoff/stage.toml subadc`` and copies of its run folders' decks, on the schematic
+cells, with signoff's fixed seeds (samples 1 to 10). The slow and fast corners ran with
+``--at cm_low=0.57 --at cm_high=0.63``, as their rows ask, and the typical corner at the deck's
+default of 0.60 V only. A cycle is one decision of one comparator. Only the first runs below
+had the machine to themselves. The others shared it with up to nine ngspice runs of other
+branches on eight cores, which stretched ngspice's own transient analysis time to about 1 CPU-s
+a cycle and the run folders' spans further still, so CI's cost is estimated from the cycles at
+the idle rate.
+
+Before the change, on commit 5b40e98 with the deck as it was (three common modes at every
+corner, steps of 0.5 ns, no mismatch, idle machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold error (mV)
+     - Cycles
+     - Rounds
+     - Transient analysis (s)
+     - CPU-s a cycle
+   * - tt_1p20V_27C
+     - 6.62
+     - 144
+     - 10
+     - 81.9
+     - 0.57
+   * - ss_1p08V_m40C
+     - 14.51
+     - 172
+     - 12
+     - 93.4
+     - 0.54
+   * - ff_1p32V_85C
+     - 5.77
+     - 130
+     - 10
+     - 73.1
+     - 0.56
+
+Step control on the search of commit a62093f, three common modes at every corner, brackets of
+0.25 mV, no mismatch. Tight means ``reltol=1e-4 trtol=1``. The default is the deck's
+``reltol=1e-3`` with ``abstol=1e-9`` and steps of up to 0.5 ns, and the last column is the deck
+of commit b40c2df (``abstol=1e-8``, steps of up to 0.25 ns). Each entry is the largest difference
+from the tight run over the 42 thresholds of that corner, with the mean difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Default against tight (mV)
+     - Trapezoidal against tight (mV)
+     - b40c2df against tight (mV)
+     - Tap error, tight / default / trapezoidal / b40c2df (mV)
+   * - tt_1p20V_27C
+     - 0.25, mean 0.01
+     - 0.25, mean 0.05
+     - 0.25, mean 0.04
+     - 0.88 / 1.09 / 1.28 / 1.09
+   * - ss_1p08V_m40C
+     - 0.50, mean -0.04
+     - 0.75 (comparator 12 at 0.63 V), mean 0.03
+     - 0.75 (comparator 12 at 0.63 V), mean 0.04
+     - 0.65 / 1.19 / 0.82 / 0.84
+   * - ff_1p32V_85C
+     - 0.75 (comparator 14 at 0.57 V), mean 0.00
+     - 0.50, mean 0.01
+     - 0.50, mean 0.01
+     - 2.35 / 2.70 / 2.43 / 2.62
+
+Each of the three settings thus read one threshold of 126 at 0.75 mV from the tight one, so
+brackets of 0.25 mV cannot show any of them within 0.5 mV everywhere. The tight, default and
+trapezoidal runs ran side by side and took 392 to 478, 122 to 147 and 97 to 111 s of transient
+analysis a corner. The deck keeps gear. On 60 cycles of the search at ss_1p08V_m40C without
+mismatch (copies of one deck run side by side), steps of 1 ns cut the time points by 10 % and
+the time by nothing, ``vntol=1e-5`` and ``1e-4`` saved 4 and 8 %, a 6 ns cycle saved 5 %, and
+trapezoidal integration saved 27 %.
+
+Mismatch runs, 10 samples a corner. The first set ran the deck of commit a62093f, which the
+branch keeps (steps of up to 0.5 ns, ``abstol=1e-9``). It stopped in sample 10 at ss_1p08V_m40C
+with a step too small on VDD after 142 cycles, and its other 29 runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold error at 0.60 / 0.57 / 0.63 V (mV)
+     - Decision (ns)
+     - Tap error (mV)
+     - Cycles a run
+     - Cycles in all
+   * - tt_1p20V_27C
+     - 4.61 to 10.37 / - / -
+     - 0.41 to 0.44
+     - 0.61 to 0.95
+     - 50 to 68
+     - 590
+   * - ss_1p08V_m40C
+     - 4.89 to 10.34 / 12.52 to 20.52 / 11.48 to 20.48
+     - 0.87 to 1.10
+     - 0.84 to 1.18
+     - 148 to 186
+     - 1,502 (9 runs)
+   * - ff_1p32V_85C
+     - 5.86 to 10.76 / 4.22 to 10.49 / 6.76 to 14.76
+     - 0.47 to 0.67
+     - 2.21 to 3.35
+     - 132 to 160
+     - 1,490
+
+The two later sets tried to mend the stop (design failures, step too small on VDD at the end of a
+latch decision). Commit 3772fc0 (steps of up to 0.25 ns) stopped in sample 2 at ss_1p08V_m40C and
+was not finished. Commit b40c2df (0.25 ns and ``abstol=1e-8``) ran all ten samples at typical
+(threshold error 4.36 to 10.37 mV, taps 0.59 to 1.01 mV, sample 9 past 1 mV) and stopped in
+samples 9 and 10 at ss_1p08V_m40C.
+
+The 30 runs of the kept deck come to about 3,750 cycles (the 29 above and about 160 for the
+stopped sample), against about 5,700 before. At the idle rate of 0.55 CPU-s a cycle that is about
+2,050 CPU-s, against 3,157 before and the 1,500 that CI leaves the sub-ADC. Under the shared load
+the first set's transient analysis time summed to 581 s at typical, 1,462 s for the nine finished
+runs at ss_1p08V_m40C and 1,427 s at ff_1p32V_85C, and its run folders' spans to 1,187, 1,538 and
+1,493 s.
+
