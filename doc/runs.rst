@@ -1230,7 +1230,8 @@ with a step too small on VDD after 142 cycles, and its other 29 runs gave:
 The two later sets tried to mend the stop (design failures, step too small on VDD at the end of a
 latch decision). Commit 3772fc0 (steps of up to 0.25 ns) stopped in sample 2 at ss_1p08V_m40C and
 was not finished. Commit b40c2df (0.25 ns and ``abstol=1e-8``) ran all ten samples at typical
-(threshold error 4.36 to 10.37 mV, taps 0.59 to 1.01 mV, sample 9 past 1 mV) and stopped in
+(threshold error 4.36 to 10.37 mV, taps 0.59 to 1.01 mV, sample 9 past 1 mV) and at
+ff_1p32V_85C (6.76 to 14.76 mV, taps 2.00 to 3.27 mV, 134 to 160 cycles), and stopped in
 samples 9 and 10 at ss_1p08V_m40C.
 
 The 30 runs of the kept deck come to about 3,750 cycles (the 29 above and about 160 for the
