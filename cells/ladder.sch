@@ -103,47 +103,47 @@ C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R32 w=4e-6 l=2.14e-6 model=rppd body=su
 C {lab_pin.sym} 200 570 0 0 {name=l63 lab=VRT}
 C {lab_pin.sym} 200 630 0 0 {name=l64 lab=T31}
 T {tap decoupling} -400 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l65 lab=T3}
 C {lab_pin.sym} 400 630 0 0 {name=l66 lab=VSS}
-T {holds the tap through comparator kickback} 340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {1.9 pF, so the preamplifiers' recovery from the latch reset moves the tap by under 1 mV at the next latch edge} 340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l67 lab=T5}
 C {lab_pin.sym} 600 630 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l69 lab=T7}
 C {lab_pin.sym} 800 630 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l71 lab=T9}
 C {lab_pin.sym} 1000 630 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C5 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l73 lab=T11}
 C {lab_pin.sym} 1200 630 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=C6 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l75 lab=T13}
 C {lab_pin.sym} 1400 630 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=C7 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=C7 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l77 lab=T15}
 C {lab_pin.sym} 1600 630 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C8 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C8 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l79 lab=T17}
 C {lab_pin.sym} 1800 630 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C9 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l81 lab=T19}
 C {lab_pin.sym} 0 830 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C10 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C10 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l83 lab=T21}
 C {lab_pin.sym} 200 830 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C11 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C11 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=l85 lab=T23}
 C {lab_pin.sym} 400 830 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=C12 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=C12 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 770 0 0 {name=l87 lab=T25}
 C {lab_pin.sym} 600 830 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C13 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C13 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 0 {name=l89 lab=T27}
 C {lab_pin.sym} 800 830 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=C14 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=C14 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 0 {name=l91 lab=T29}
 C {lab_pin.sym} 1000 830 0 0 {name=l92 lab=VSS}
 T {wiring} -400 -120 0 0 0.2 0.2 {}
