@@ -547,3 +547,48 @@ Step too small on VDD in the neighbour deck
 Step too small on VDD in the CI deck
    With ``abstol=1e-10`` mismatch sample 3 at tt_1p20V_27C stopped with a step too small on VDD
    at 1.24 us. With ``abstol=1e-9``, as in the aperture deck, it ran.
+
+Ladder taps' recovery from kickback
+-----------------------------------
+
+Taps held down by the preamplifiers' recovery from the latch reset
+   With 18 x 18 um capacitors on the used taps the taps were up to 2.31 mV below their quiet
+   values at the latch edge at ff_1p32V_85C without mismatch, and 1.82 to 3.39 mV in three
+   mismatch samples. Every tap moved the same way, the middle ones most (T21 -2.26 mV, T3
+   -0.88 mV in the worst cycle), while each tap's time average equalled its quiet value within
+   0.01 mV and the reference pins moved by 0.02 mV at most, so neither a static shift nor the
+   reference sources' impedance was the cause. When LAT falls, each latch pair's common source
+   rises from 0 to 1.08 V and lifts the preamplifier outputs (comparator 7's DL from 0.94 to
+   1.31 V), which kicks the taps up by about 11 mV through the reference pairs. The outputs then
+   recover through their 16 kohm loads over 2 to 3 ns, and a pair that the input has switched
+   fully runs in triode, so its common source drifts too (comparator 1's by 40 mV between 2 and
+   4.9 ns after the reset). That slow recovery pulls the taps down through the reference pairs'
+   gate capacitance after the fast kick has decayed, and the ladder's slowest mode is too slow
+   to return them by the edge: the taps sat near -2 mV from 3 ns after the input step until the
+   edge, and the onset of the latch's own kick added 0.35 mV in the last 50 ps before LAT's
+   mid-swing. Without the capacitors the taps were 6.41 mV off, and with twice the ladder current
+   and the old capacitors 1.90 mV (hand runs).
+
+Tap capacitors of 36 x 36 um (first attempt)
+   Four times the capacitance on each used tap, 13,608 um2 more cap_cmim at the same 109 uA,
+   brought the nominal run at ff_1p32V_85C to 0.86 mV, but three mismatch samples gave 0.98 to
+   1.07 mV, with no margin. The worst taps moved out to T7 to T11, where the kick of the input
+   step now decays over a slower mode.
+
+Segments twice as wide (second attempt)
+   Segments of 8 x 2.14 um (78 ohm) with the 36 x 36 um capacitors gave 0.66 mV without mismatch
+   and 0.63 to 0.91 mV in three mismatch samples at ff_1p32V_85C, a 9 % margin. The ladder then
+   draws 217 uA at ff_1p32V_85C, and the doubled drop in the 10 ohm reference sources narrows the
+   span and moves every threshold, so the threshold error without mismatch went from 5.77 to
+   7.52 mV at ff_1p32V_85C and from 6.62 to 8.22 mV at tt_1p20V_27C (14.51 to 13.03 mV at
+   ss_1p08V_m40C). The segments went back to 4 x 2.14 um.
+
+Tap capacitors of 54 x 54 um (third attempt, kept)
+   Nine times the original capacitance, 4.4 pF on each used tap and 36,288 um2 more cap_cmim, at
+   the original segments held the taps within 0.52 mV of their quiet values without mismatch at
+   ff_1p32V_85C, 0.52 to 0.69 mV over the row's ten mismatch samples there, and 0.41 and 0.22 mV
+   without mismatch at tt_1p20V_27C and ss_1p08V_m40C. The ladder current is unchanged (109 uA
+   at ff_1p32V_85C), and the thresholds without mismatch stayed within one 1 mV bracket of the
+   old ladder's. A kick now leaves a smaller step on each tap, and because the kicks of a cycle
+   nearly cancel in charge (each tap's time average equals its quiet value), the tap stays near
+   its average. Each capacitor is 2,916 um2, within the kit's 5,625 um2 for one MIM device.

@@ -1113,3 +1113,182 @@ subadc / subadc_neighbours:
 
 The slowest decision is that of the trial nearest a threshold, so it moves with the search's
 trials as well as with the load of the unit logic.
+
+Runs of the ladder taps' recovery from kickback
+-----------------------------------------------
+
+Lone ``signoff sim`` runs of the subadc bench in a work tree of its own, on the schematic cells
+(the sub-ADC benches hold no array), and hand runs of ngspice on copies of a run folder's deck
+that also save the comparators' inner nodes and write the waveforms. Seed 1 draws samples 10001
+to 10003; the row's own draw is the default one. The machine was shared with other runs, so the
+CPU figures are ngspice's own transient analysis time (hand runs: user time). Tap error is the
+deck's tap_error_mv at the latch edge, threshold error its threshold_error_mv, and the ladder
+current its ladder_ua.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 11 11 11 11
+
+   * - Ladder (commit)
+     - Corner
+     - Samples
+     - Ladder (uA)
+     - Tap error (mV)
+     - Threshold error (mV)
+     - CPU-s
+   * - 18 x 18 um capacitors, 4 x 2.14 um segments (5b40e98)
+     - ff_1p32V_85C
+     - none
+     - 109.0
+     - 2.31
+     - 5.77
+     - 68
+   * - the same
+     - ff_1p32V_85C
+     - 10001 to 10003
+     - 108.4
+     - 3.39, 2.46, 1.82
+     - 7.76, 11.76, 10.05
+     - 85, 97, 92
+   * - the same
+     - ff_1p32V_85C
+     - 1 and 2 of the row's ten, then stopped for time
+     - 108.5
+     - 2.85, 2.41
+     - 11.22, 10.22
+     - 137, 203
+   * - the same
+     - tt_1p20V_27C
+     - none
+     - 99.6
+     - 0.91
+     - 6.62
+     - 145
+   * - the same
+     - ss_1p08V_m40C
+     - none
+     - 91.7
+     - 0.56
+     - 14.51
+     - 175
+   * - first attempt, 36 x 36 um capacitors (a844dd0)
+     - ff_1p32V_85C
+     - none
+     - 109.0
+     - 0.86
+     - 5.77
+     - 85
+   * - the same
+     - ff_1p32V_85C
+     - 10001 to 10003
+     - 108.4
+     - 1.07, 0.99, 0.98
+     - 6.76, 10.76, 11.05
+     - 91, 96, 89
+   * - second attempt, 36 x 36 um capacitors, 8 x 2.14 um segments (0e747a8)
+     - ff_1p32V_85C
+     - none
+     - 216.7
+     - 0.66
+     - 7.52
+     - 108
+   * - the same
+     - ff_1p32V_85C
+     - 10001 to 10003
+     - 215.9
+     - 0.91, 0.63, 0.64
+     - 9.51, 13.51, 10.51
+     - 115, 124, 110
+   * - the same
+     - tt_1p20V_27C
+     - none
+     - 198.2
+     - 0.23
+     - 8.22
+     - 104
+   * - the same
+     - ss_1p08V_m40C
+     - none
+     - 182.6
+     - 0.16
+     - 13.03
+     - 132
+   * - third attempt, 54 x 54 um capacitors, 4 x 2.14 um segments (de33ed4)
+     - ff_1p32V_85C
+     - none
+     - 109.0
+     - 0.52
+     - 4.77
+     - 112
+   * - the same
+     - ff_1p32V_85C
+     - the row's ten
+     - 108.4 to 108.6
+     - 0.52 to 0.69 (sample 10)
+     - 5.86 to 13.76 (sample 8)
+     - 1,452 (111 to 181 a run)
+   * - the same
+     - tt_1p20V_27C
+     - none
+     - 99.6
+     - 0.41
+     - 6.62
+     - 105
+   * - the same
+     - ss_1p08V_m40C
+     - none
+     - 91.7
+     - 0.22
+     - 14.51
+     - 120
+
+Hand runs at ff_1p32V_85C on copies of the deck of commit 5b40e98, ladder changed in the copy's
+cells (figures as above, CPU as user time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Ladder
+     - Tap error (mV)
+     - Threshold error (mV)
+     - CPU-s
+   * - as committed, inner nodes saved (the same figures as the lone run)
+     - 2.31
+     - 5.77
+     - 76
+   * - no tap capacitors
+     - 6.41
+     - 5.77
+     - 76
+   * - 8 x 2.14 um segments, 18 x 18 um capacitors (217 uA)
+     - 1.90
+     - 7.52
+     - 76
+   * - 36 x 36 um capacitors
+     - 0.86
+     - 5.77
+     - 91
+   * - 54 x 54 um capacitors
+     - 0.52
+     - 4.77
+     - 91
+   * - 8 x 2.14 um segments, 36 x 36 um capacitors
+     - 0.66
+     - 7.52
+     - 89
+   * - 54 x 54 um capacitors, mismatch sample 10001
+     - 0.59
+     - 6.76
+     - 98
+
+The row's ten samples at ff_1p32V_85C on commit de33ed4 met ladder_tap_error (0.685 mV at
+sample 10, against 1 mV), subadc_threshold and subadc_budget (13.76 mV at sample 8, against 25
+and 18 mV).
+
+In the first hand run, the waveforms of the worst cycle (106, the input from -92 to +339 mV at
+0.63 V) showed the taps kicked up by about 11 mV when LAT fell, falling to -2 mV within 3 ns of
+the input step and holding there until the edge, and 0.35 mV more in the last 50 ps before LAT's
+mid-swing. Over all cycles the middle taps sat 1.0 to 1.1 mV low at the edge on average and the
+end taps 0.6 to 0.8 mV, and every tap's time average matched its quiet value within 0.01 mV. The
+reference pins moved by 0.02 mV at most at the edges.
