@@ -586,9 +586,19 @@ Segments twice as wide (second attempt)
 Tap capacitors of 54 x 54 um (third attempt, kept)
    Nine times the original capacitance, 4.4 pF on each used tap and 36,288 um2 more cap_cmim, at
    the original segments held the taps within 0.52 mV of their quiet values without mismatch at
-   ff_1p32V_85C, 0.52 to 0.69 mV over the row's ten mismatch samples there, and 0.41 and 0.22 mV
-   without mismatch at tt_1p20V_27C and ss_1p08V_m40C. The ladder current is unchanged (109 uA
-   at ff_1p32V_85C), and the thresholds without mismatch stayed within one 1 mV bracket of the
-   old ladder's. A kick now leaves a smaller step on each tap, and because the kicks of a cycle
+   ff_1p32V_85C, 0.52 to 0.69 mV over the row's ten mismatch samples there and 0.48 to 0.69 mV
+   over those at tt_1p20V_27C, and 0.22 mV without mismatch and 0.38 to 0.54 mV over nine
+   samples at ss_1p08V_m40C, where the tenth stopped (below). The ladder current is unchanged
+   (109 uA at ff_1p32V_85C), and the thresholds without mismatch stayed within one 1 mV bracket
+   of the old ladder's. A kick now leaves a smaller step on each tap, and because the kicks of a cycle
    nearly cancel in charge (each tap's time average equals its quiet value), the tap stays near
    its average. Each capacitor is 2,916 um2, within the kit's 5,625 um2 for one MIM device.
+
+Step too small on VDD at ss_1p08V_m40C with the 54 x 54 um capacitors (open)
+   Mismatch sample 9 of the row's draw at ss_1p08V_m40C stopped with a step too small on VDD at
+   206 ns, at a latch edge, so that run gave no value to ladder_tap_error, subadc_threshold or
+   subadc_budget, and all three fail at that corner. By hand the same deck with the
+   18 x 18 um capacitors ran to its end (taps 1.16 mV off, threshold error 16.52 mV), and with
+   the deck's largest step at 0.25 ns in place of 0.5 ns it stopped the same way at 1.406 us.
+   The nine other samples ran. The bench's step control was not changed here, since the deck
+   is not this ladder's to edit, and the stop is not mended yet.

@@ -1235,15 +1235,29 @@ current its ladder_ua.
      - 6.62
      - 105
    * - the same
+     - tt_1p20V_27C
+     - the row's ten
+     - 99.1 to 99.3
+     - 0.48 to 0.69 (sample 10)
+     - 7.88 to 15.61 (sample 8)
+     - 1,445 (116 to 186 a run)
+   * - the same
      - ss_1p08V_m40C
      - none
      - 91.7
      - 0.22
      - 14.51
      - 120
+   * - the same
+     - ss_1p08V_m40C
+     - the row's ten
+     - 91.2 to 91.4
+     - 0.38 to 0.54 over nine; sample 9 stopped at 206 ns
+     - 13.52 to 20.52 over nine (samples 7 and 8 past 18)
+     - 1,577 (21 to 207 a run)
 
-Hand runs at ff_1p32V_85C on copies of the deck of commit 5b40e98, ladder changed in the copy's
-cells (figures as above, CPU as user time):
+Hand runs on copies of a run folder's deck, the ladder changed in the copy's cells (figures as
+above, CPU as user time), at ff_1p32V_85C on the deck of commit 5b40e98 unless named:
 
 .. list-table::
    :header-rows: 1
@@ -1281,10 +1295,21 @@ cells (figures as above, CPU as user time):
      - 0.59
      - 6.76
      - 98
+   * - 18 x 18 um capacitors, the deck of ss_1p08V_m40C sample 9 of the row's draw (de33ed4)
+     - 1.16
+     - 16.52
+     - 160
+   * - 54 x 54 um capacitors, the same deck with its largest step at 0.25 ns
+     - stopped at 1.406 us, step too small on VDD
+     - none
+     - 111
 
-The row's ten samples at ff_1p32V_85C on commit de33ed4 met ladder_tap_error (0.685 mV at
-sample 10, against 1 mV), subadc_threshold and subadc_budget (13.76 mV at sample 8, against 25
-and 18 mV).
+On commit de33ed4 the row's ten samples met ladder_tap_error at ff_1p32V_85C (0.685 mV at
+sample 10, against 1 mV) and at tt_1p20V_27C (0.694 mV at sample 10), and met subadc_threshold
+and subadc_budget there (13.76 and 15.61 mV, samples 8). At ss_1p08V_m40C sample 9 stopped, so
+all three rows failed there; over the nine other samples the taps were within 0.54 mV and the
+threshold error reached 20.52 mV (samples 7 and 8 past subadc_budget's 18 mV, as on the
+comparator's earlier runs of branch sab).
 
 In the first hand run, the waveforms of the worst cycle (106, the input from -92 to +339 mV at
 0.63 V) showed the taps kicked up by about 11 mV when LAT fell, falling to -2 mV within 3 ns of
