@@ -1119,8 +1119,8 @@ Runs of the ladder taps' recovery from kickback
 
 Lone ``signoff sim`` runs of the subadc bench in a work tree of its own, on the schematic cells
 (the sub-ADC benches hold no array), and hand runs of ngspice on copies of a run folder's deck,
-the ff ones also saving the comparators' inner nodes and writing the waveforms. Seed 1 draws samples 10001
-to 10003; the row's own draw is the default one. The machine was shared with other runs, so the
+the first six of them also saving the comparators' inner nodes and writing the waveforms. Seed 1
+draws samples 10001 to 10003; the row's own draw is the default one. The machine was shared with other runs, so the
 CPU figures are ngspice's own transient analysis time (hand runs: user time). Tap error is the
 deck's tap_error_mv at the latch edge, threshold error its threshold_error_mv, and the ladder
 current its ladder_ua.
