@@ -65,8 +65,10 @@ random-corners: setup netlist
 	signoff sim signoff/stage.toml random --corner $(CORNERS) -j $(JOBS) --out build/sweeps/random
 
 crossings: setup netlist
-	signoff sim sweeps/records.toml switches clocks stability startup subadc --samples 0 \
+	signoff sim sweeps/records.toml switches clocks stability startup --samples 0 \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/sweeps/crossings
+	signoff sim sweeps/records.toml subadc --samples 0 --corner $(CROSSINGS) \
+		--at cm_low=0.57 --at cm_high=0.63 -j $(JOBS) --out build/sweeps/crossings_subadc
 
 ramp: setup netlist
 	signoff sim sweeps/records.toml ramp --corner $(CORNERS) -j $(JOBS) --out build/sweeps/ramp
