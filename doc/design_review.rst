@@ -433,10 +433,12 @@ its repair lands, and the run named there is the one that must then cover it.
        14 past 18 mV. subadc runs at 0.6 V only.
      - threshold budget met at one common mode only
      - both preamplifier pairs at one common mode
-     - subadc now searches 0.57, 0.60 and 0.63 V in every run, so subadc_threshold and
-       subadc_budget hold the worst of the three; the comparator is not changed yet
-       (comparator-common-mode), and the fourth attempt on branch cmp was reviewed as findings
-       36 to 38 and not landed
+     - subadc searches 0.57, 0.60 and 0.63 V at ss_1p08V_m40C and ff_1p32V_85C and 0.60 V at
+       tt_1p20V_27C (rows subadc_budget and subadc_budget_typical), and ``make crossings`` runs
+       the three common modes at the four crossings; subadc_budget fails at ss_1p08V_m40C and is
+       pending. The comparator is not changed (comparator-common-mode): the fourth attempt was
+       reviewed as findings 36 to 38, and neither it nor the fifth (branch c5) landed, mainly
+       for their cost in CI
    * - 30
      - aperture_margin reads 26.05 against 25.75 mV at ff_1p32V_85C, but the code change is
        placed within a 4.8 mV step, so the margin lies anywhere from 23.6 to 28.5 mV; only
@@ -444,7 +446,8 @@ its repair lands, and the run named there is the one that must then cover it.
      - a pass that is not evidence
      - code changes within 0.5 mV, an outer comparator, 0.57 and 0.63 V, one redundancy sum
      - aperture (rows aperture_margin and redundancy_sum); mismatch enters the sum through the
-       limits of subadc_budget and stage_offset
+       limits of subadc_budget and stage_offset. Both rows are missed and pending, because
+       comparator 1's static error moves with the input common mode (comparator-common-mode)
    * - 31
      - subadc.sp has ideal supplies, a typed 5 fF load on each output, a bench latch clock
        through a copy of the driver, and bias-line loads that do not match the stage's.
@@ -456,7 +459,9 @@ its repair lands, and the run named there is the one that must then cover it.
        supplies and references through their source impedances with the stage's decoupling;
        the clock generator and the unit logic cost about eight times as much a cycle and run in
        ``make subadc-neighbours``, whose thresholds are recorded beside subadc's (bench-loads);
-       the taps at their instants of use are the row ladder_tap_error
+       the taps at their instants of use are the rows ladder_tap_error and
+       ladder_tap_error_typical, met on 54 x 54 um tap capacitors after three recorded attempts
+       except where a sample at ss_1p08V_m40C stops (subadc-stop)
    * - 32
      - The boosters' loops and the first stage's common-mode loop are never opened, and M5's
        drain-source voltage is GP less FOLDP, two unrelated gate-source voltages: 152 mV at

@@ -519,6 +519,23 @@ Comparator common mode, fourth attempt (not landed yet)
    timing cell on VDD (design review, findings 36 and 37), and because a subadc run costs 205 to
    230 CPU-s, about 6,600 CPU-s for CI's 30 runs at one common mode.
 
+Comparator common mode, fifth attempt (not landed)
+   One NMOS pair per comparator has its gates on the top plates of two input capacitors. While
+   LAT is low the plates follow VINP and VINN through CMOS switches, the latch fires on LAT
+   itself, and after the decision the plates go to the comparator's two taps while one 4 um PMOS
+   shorts the two gates; the phases come from LAT on DVDD. It met what the fourth attempt missed:
+   the thresholds moved by at most 1 mV between 0.57, 0.60 and 0.63 V at tt_1p20V_27C,
+   ss_1p08V_m40C and ff_1p32V_85C, the decisions came 0.41 to 1.04 ns after LAT, a full-scale
+   previous sample left at most 0.25 mV on the gates, and convert at tt_1p20V_27C met every row.
+   It has not landed, for four reasons. A subadc run costs 2.5 to 2.7 CPU-s a cycle against 0.54,
+   about 190 time points a cycle against 85 because the hold's switch edges follow each edge of
+   LAT, so the 30 runs would take about 10,000 CPU-s. Its thresholds lie 1 to 2 % inside nominal
+   (4.82, 7.68 and 3.69 mV without mismatch), of which about 0.4 % is the references' drop and
+   the rest is not traced. Over three mismatch samples at ss_1p08V_m40C one reached 20.16 mV. The
+   latch's reset kick lifts all taps together by 4.7 to 9.6 mV at the instant that the gates are
+   released, which moves no threshold but is past the ladder's 1 mV. The design is on branch c5;
+   its runs are in the record of runs and its own failures in that branch's design failures.
+
 Sub-ADC bench over the common-mode range
 ----------------------------------------
 

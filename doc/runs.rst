@@ -1445,3 +1445,199 @@ the input step and holding there until the edge, and 0.35 mV more in the last 50
 mid-swing. Over all cycles the middle taps sat 1.0 to 1.1 mV low at the edge on average and the
 end taps 0.6 to 0.8 mV, and every tap's time average matched its quiet value within 0.01 mV. The
 reference pins moved by 0.02 mV at most at the edges.
+
+Runs of the fifth comparator attempt (branch c5, not landed)
+-----------------------------------------------------------
+
+Each run below was one ``signoff sim`` of one bench, ``-j 1``, in the work tree of branch c5,
+with its run folder under /tmp. All are schematic simulations (the array in convert is the
+extracted one). CPU seconds are the span from run.sp to the newest log of the run's folder, or
+ngspice's transient analysis time where a mismatch draw waited for the one before it. The present
+comparator ran on commit 5b40e98, the sampled comparator's first sizes (4/0.5 um pair, 5.5 um
+plates) on commit 01dacaf, and its present sizes (8/0.5 um pair, 8 um plates) on commit c754e06.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 44 18
+
+   * - Bench
+     - Corner, samples, seed
+     - Figures
+     - CPU seconds
+   * - subadc, present comparator
+     - tt_1p20V_27C, no mismatch
+     - threshold_error_mv 6.62 (2.62 at 0.60 V, 4.38 at 0.57 V, 6.62 at 0.63 V), cm_shift_mv
+       7, decision_ns 0.399, tap_error_mv 0.91 at the latch edge, 144 cycles
+     - 78.3
+   * - subadc, first sizes
+     - tt_1p20V_27C, no mismatch
+     - threshold_error_mv 5.82 at all three common modes, cm_shift_mv 1, decision_ns 0.426,
+       tap_error_mv 8.13 at the gates' release, 118 cycles
+     - 351.4
+   * - subadc, first sizes
+     - ss_1p08V_m40C, no mismatch
+     - threshold_error_mv 8.68 (7.68 at 0.60 and 0.57 V, 8.68 at 0.63 V), cm_shift_mv 1,
+       decision_ns 0.930, tap_error_mv 5.54 at the gates' release, 140 cycles
+     - 447.1
+   * - subadc, first sizes
+     - ff_1p32V_85C, no mismatch
+     - threshold_error_mv 4.00 at all three common modes, cm_shift_mv 0, decision_ns 0.475,
+       tap_error_mv 10.61 at the gates' release, 104 cycles
+     - 307.8
+   * - subadc, first sizes
+     - ss_1p08V_m40C, 4 samples, seed 1 (draws 10001 to 10004)
+     - threshold_error_mv 14.67, 13.41, none and 21.13: draw 10003 stopped with a step too small
+       on VDD at 1.216 us, its closed thresholds reaching 18.17 mV; cm_shift_mv 1 in each,
+       decision_ns 0.896 to 0.955, tap_error_mv 5.39 to 6.07
+     - 445, 410, 325, 375 (transient analysis; the spans also count each draw's wait)
+   * - subadc, first sizes
+     - ff_1p32V_85C, 4 samples, seed 1
+     - threshold_error_mv 15.46, 14.32, 16.32 and 19.15; cm_shift_mv 1 in each, decision_ns
+       0.493 to 0.712, tap_error_mv 9.67 to 11.08
+     - 372, 466, 486, 383
+   * - convert, first sizes
+     - tt_1p20V_27C, no mismatch
+     - output_error_lsb 0, residue_error_lsb 0.0138, end_of_amplify (held_vs_output_lsb)
+       0.0066, release_after_load_ns 0.390, power_mw 1.952; every row of the bench met
+     - 596.4
+   * - subadc
+     - tt_1p20V_27C, no mismatch
+     - threshold_error_mv 4.82 at all three common modes, cm_shift_mv 1, decision_ns 0.410,
+       tap_error_mv 6.54 at the gates' release, 116 cycles
+     - 298.8
+   * - subadc
+     - ss_1p08V_m40C, no mismatch
+     - threshold_error_mv 7.68 (6.68 at 0.60 and 0.57 V, 7.68 at 0.63 V), cm_shift_mv 1,
+       decision_ns 0.891, tap_error_mv 4.69 at the gates' release, 144 cycles
+     - 395.1
+   * - subadc
+     - ff_1p32V_85C, no mismatch
+     - threshold_error_mv 3.69 (3.00 at 0.57 V), cm_shift_mv 1, decision_ns 0.513,
+       tap_error_mv 7.74 at the gates' release, 102 cycles
+     - 268.8
+   * - subadc
+     - ss_1p08V_m40C, 4 samples, seed 1
+     - threshold_error_mv 9.90, 11.67 and 20.16; draw 10004 ended after two rounds of its
+       search with no figure, because a kill command run for the main tree's own subadc runs
+       matched its process by name; cm_shift_mv 1 to 2,
+       decision_ns 0.874 to 1.037, tap_error_mv 4.82 to 5.28
+     - 375, 342, 303 (transient analysis)
+   * - subadc
+     - ff_1p32V_85C, 4 samples, seed 1
+     - threshold_error_mv 7.99, 7.93, 16.37 and 12.07; cm_shift_mv 0 to 1, decision_ns 0.502
+       to 0.629, tap_error_mv 8.64 to 9.63
+     - 356, 339, 298, 270 (transient analysis)
+   * - convert
+     - tt_1p20V_27C, no mismatch
+     - output_error_lsb 0, residue_error_lsb 0.0153, end_of_amplify (held_vs_output_lsb)
+       0.0066, release_after_load_ns 0.390, power_mw 1.963; every row of the bench met
+     - 486.1
+
+A subadc run of the sampled comparator costs 2.5 to 2.7 CPU-s a cycle at its present sizes (2.9
+to 3.2 at its first sizes) against 0.54 for the present comparator: about 190 time points a cycle
+against 85, because the hold's three switch edges follow each edge of LAT, and 13 to 15 ms a
+time point against 6, with 26 devices a comparator against 21 and more Newton iterations a
+point.
+
+Hand runs of the sub-ADC in the subadc bench's surroundings (bias block on the amplifier, supplies
+and references through their source impedances, the bench's latch driver at 10 ns) gave the
+figures below, on the design of commit c754e06 without mismatch, except the phase instants, which
+were taken on commit 01dacaf with the same switches and phase cell. They are ngspice decks
+outside signoff, not rows. The first sizes had a plates' share of 0.64 and 0.57 and a gain from
+the input to the latch's inputs of 2.20 and 2.06 at the same corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1p08V_m40C
+     - ff_1p32V_85C
+   * - plates' share of the input at the gates (comparator 7, 31 mV from its threshold)
+     - 0.68
+     - 0.63
+   * - preamplifier gain, gates to DL and DR
+     - 4.21
+     - 4.35
+   * - gain from the input to the latch's inputs
+     - 2.87
+     - 2.73
+   * - gate difference left by a full-scale previous sample (+0.5 V against -0.5 V), comparators
+       1, 7 and 14; at ff comparator 1's figure includes a drift of 0.29 mV over four cycles
+     - 0.04, 0.25, 0.07 mV
+     - 0.29, 0.13, 0.03 mV
+   * - highest gate at a full-scale input; largest gate-source and gate-drain voltage
+     - 1.075 V; 0.57 and 0.54 V
+     - 1.017 V; 0.64 and 0.60 V
+   * - charge drawn from each of VINP and VINN in the nanosecond after LAT rises, at a 0 V and
+       a full-scale input; largest difference between the two
+     - 7.4 to 7.5 fC; 7.8 to 7.9 fC; 0.07 fC
+     - 8.4 to 8.5 fC; 9.2 to 12.9 fC; 3.7 fC
+   * - LAT rising to TRK falling, TAP rising and RSTB falling
+     - 1.76, 2.32, 2.56 ns
+     - 1.01, 1.28, 1.38 ns
+   * - LAT falling to RSTB at a tenth of DVDD (the gates' release)
+     - 1.60 ns
+     - 1.10 ns
+
+At ss_1p08V_m40C the gate equalizer (4/0.13 um PMOS) has 6.4 kohm at the gates' common level of
+0.65 V, the input switch (2/0.5 um NMOS with 4/0.13 um PMOS) 8.5 kohm at its worst (0.60 V) and
+the tap switch 4.1 kohm there, from a DC sweep of the devices alone.
+
+A hand run at ff_1p32V_85C with the kit's mismatch models (seed 10002, one draw) placed each
+comparator's static threshold from DL - DR at 20 mV either side of its nominal value, which
+leaves out the latch and the decision's dynamics. The present sizes (4/0.5 um pair, 5.5 um
+plates) gave offsets of 6.4 mV rms over the 14 comparators (worst -14.9 mV, comparator 2) and a
+gain of 2.07 from the input to DL and DR; the present 8/0.5 um pair behind 8 um plates gave 4.7 mV rms
+(worst -10.0 mV) and 2.75. The first set follows signoff's sample 10002 at that corner
+comparator by comparator within about 6 mV.
+
+Runs of the merged sub-ADC search and ladder
+--------------------------------------------
+
+Lone ``signoff sim`` runs in the main work tree on commit 9c1f2e0 (branches sab and lad merged,
+the present comparator, 54 x 54 um tap capacitors), schematic cells. CPU seconds are run-folder
+spans with six to nine ngspice runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 40 14
+
+   * - Bench
+     - Corner, samples
+     - Figures
+     - CPU seconds
+   * - subadc (sweeps/records.toml), 0.57, 0.60 and 0.63 V
+     - the four crossings, no mismatch
+     - threshold_error_mv 3.77 (ff_1p08V_85C, 0.60 V), 15.51 (ss_1p32V_m40C, 0.57 V), 16.22
+       (ss_bcs_1p08V_m40C, 0.57 V) and 4.48 (ff_wcs_1p32V_85C, 0.63 V), 1.49 to 3.77 at 0.60 V;
+       decision_ns 0.40 to 1.065; tap_error_mv 0.49 to 0.58; 114 to 124 cycles
+     - 80 to 85 a run
+   * - subadc, 0.60 V
+     - tt_1p20V_27C, 10 samples
+     - threshold_error_mv 4.36 to 11.37; decision_ns 0.411 to 0.443; tap_error_mv 0.36 to 0.61;
+       50 to 68 cycles
+     - 336
+   * - subadc, 0.57, 0.60 and 0.63 V
+     - ss_1p08V_m40C, 10 samples
+     - threshold_error_mv 14.51 to 20.48 (sample 8, 0.63 V); sample 7 stopped with a step too
+       small on VDD at 1.936 us after a singular matrix at a ladder resistor's internal node,
+       its thresholds reaching 19.02 mV at 0.57 V; decision_ns 0.895 to 1.111; tap_error_mv 0.32
+       to 0.61; 154 to 193 cycles
+     - 1027
+   * - subadc as above with ``rshunt=1e12``
+     - ss_1p08V_m40C, 10 samples
+     - sample 5 stopped instead of sample 7, the same message; not kept
+     - 1023
+   * - subadc, 0.57, 0.60 and 0.63 V
+     - ff_1p32V_85C, 10 samples
+     - threshold_error_mv 6.76 to 13.76; decision_ns 0.465 to 0.968; tap_error_mv 0.47 to 0.70;
+       138 to 172 cycles
+     - 895
+   * - convert
+     - tt_1p20V_27C, no mismatch
+     - output_error 0 LSB, residue_error 0.0190 LSB, end_of_amplify 0.0067 LSB,
+       release_after_load 0.390 ns, power 1.939 mW; every row met
+     - 350
+
+The 30 runs of the sub-ADC's mismatch rows took 2,258 CPU seconds here, against about 1,377 for
+the one-common-mode search of the last sign-off run.
