@@ -1594,7 +1594,7 @@ comparator by comparator within about 6 mV.
 Runs of the merged sub-ADC search and ladder
 --------------------------------------------
 
-Lone ``signoff sim`` runs in the main work tree on commit 9c1f2e0 (branches sab and lad merged,
+Lone ``signoff sim`` runs in the main work tree on commits 3e604b5 and 12f7404, whose circuits and decks are the same (branches sab and lad merged,
 the present comparator, 54 x 54 um tap capacitors), schematic cells. CPU seconds are run-folder
 spans with six to nine ngspice runs sharing the machine.
 
