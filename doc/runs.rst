@@ -1594,9 +1594,9 @@ comparator by comparator within about 6 mV.
 Runs of the merged sub-ADC search and ladder
 --------------------------------------------
 
-Lone ``signoff sim`` runs in the main work tree on commits 3e604b5 and 12f7404, whose circuits and decks are the same (branches sab and lad merged,
-the present comparator, 54 x 54 um tap capacitors), schematic cells. CPU seconds are run-folder
-spans with six to nine ngspice runs sharing the machine.
+Lone ``signoff sim`` runs in the main work tree on commits 3e604b5 and 12f7404, whose circuits and
+decks are the same (branches sab and lad merged, the present comparator, 54 x 54 um tap capacitors),
+schematic cells. CPU seconds are run-folder spans with six to nine ngspice runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
