@@ -49,7 +49,8 @@ Blocks
        edge
    * - ladder
      - 32 equal rppd segments between VREFP_LADDER and VREFN_LADDER; comparator k takes taps
-       16 +- (2k + 1)
+       16 +- (2k + 1), each decoupled by a 54 x 54 um cap_cmim (4.4 pF) against the
+       preamplifiers' slow recovery from the latch reset
      - tap error below 1 mV, recovery from kickback within the cycle
    * - bias
      - constant-gm reference on rppd with a start-up path, mirrors for the ota and the
