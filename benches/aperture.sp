@@ -63,7 +63,9 @@ set num_threads=1
 set xtrtol=7
 * the search raises done after its last probe's conversion; 120 conversions bound the run
 stop when v(done) > 0.5
-tran 0.1n 12000n 0 1n
+* steps of 0.5 ns at most: with 1 ns the run at ss_1p08V_m40C stopped with a step too small at
+* 1.6 us once the ladder's taps carried 54 um capacitors
+tran 0.1n 12000n 0 0.5n
 set filetype=binary
 write aperture.raw
 .endc

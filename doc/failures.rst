@@ -581,6 +581,24 @@ Step too small on VDD at the end of a latch decision
    change removed the stops, so the deck keeps 0.5 ns and ``abstol=1e-9``. The cause is not found
    yet, and one or two of the ten samples at ss_1p08V_m40C stop with any of these settings.
 
+Stop at ss cold after the merge
+   On the merged deck and ladder, sample 7 of the ten at ss_1p08V_m40C stopped at 1.936 us, after
+   singular matrices reported at an internal node of a ladder resistor and, in other stops, at a
+   PSP device's internal noise node, DL and the latch's XA. On hand copies of that sample's deck,
+   ``gmin=1e-10`` stopped at the same instant, ``reltol=5e-4`` stopped at 116 ns, and
+   ``rshunt=1e12`` over all ten samples moved the stop to sample 5. A 2 fF wire load on each of
+   the latch's inner nodes XA, XB and XS, which alone had none, ran sample 7 through but stopped
+   sample 10 at 0.696 us and the aperture deck at ss_1p08V_m40C at 1.003 us, so it was not kept.
+   The stop is not mended.
+
+Aperture deck stopped at ss cold on the larger tap capacitors
+   In the sign-off run of commit dc1cb62 the aperture deck at ss_1p08V_m40C stopped with a step
+   too small at 1.603 us, a singular matrix reported at comparator 4's XA. The same deck with the
+   ladder's former 18 um capacitors ran through (aperture_margin 14.56 mV, as before the merge).
+   On hand copies of the stopped deck, ``abstol=1e-10`` stopped at 1.203 us and ``xtrtol=5`` at
+   0.851 us, while ``reltol=5e-4`` (14.54 mV) and steps of 0.5 ns at most (14.56 mV) ran through.
+   The deck now takes steps of 0.5 ns at most.
+
 Cost of the three-common-mode search
    The 30 runs of subadc_budget and ladder_tap_error took 3,157 CPU-s at 164 to 222 cycles a
    run, against the 1,500 that CI's 7,500 leaves them. The typical corner now searches 0.60 V

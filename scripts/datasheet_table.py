@@ -87,7 +87,18 @@ def typical(entries):
     return at_typical[0] if len(at_typical) == 1 else math.nan
 
 
-def table(rows, values):
+def read_pending(path, config_name="stage"):
+    """Rows of the configuration that signoff/pending holds open."""
+    prefix = f"{config_name}:spec:"
+    try:
+        with open(path) as handle:
+            keys = [line.split(None, 1)[0] for line in handle if line.strip()]
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from error
+    return {key[len(prefix):] for key in keys if key.startswith(prefix)}
+
+
+def table(rows, values, pending=frozenset()):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -104,11 +115,24 @@ def table(rows, values):
     ]
     for row in rows:
         entries = values.get(row["name"])
+        bench = row["figure"].split(".")[0]
+        if not entries and row["name"] in pending:
+            # a run of the row stopped, so signoff kept none of its values
+            lines += [
+                f"   * - {row.get('about', row['name'])} ({row['name']})",
+                "     - ",
+                "     - ",
+                "     - ",
+                f"     - {row.get('unit', '')}",
+                f"     - {limit_text(row)}",
+                f"     - {SOURCES.get(bench, DEFAULT_SOURCE)}",
+                "     - not measured, pending",
+            ]
+            continue
         if not entries:
             raise TableError(f"row {row['name']} has no value in the run")
         numbers = [value for _, value in entries]
         low, high = min(numbers), max(numbers)
-        bench = row["figure"].split(".")[0]
         lines += [
             f"   * - {row.get('about', row['name'])} ({row['name']})",
             f"     - {number(low)}",
@@ -127,10 +151,11 @@ def main(argv=None):
     parser.add_argument("values", nargs="?", default="build/signoff/stage/spec/values.csv")
     parser.add_argument("--config", default="signoff/stage.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc/characteristics.rst")
     args = parser.parse_args(argv)
     try:
-        text = table(read_rows(args.config), read_values(args.values))
+        text = table(read_rows(args.config), read_values(args.values), read_pending(args.pending))
     except TableError as error:
         print(f"datasheet table: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,19 @@ def test_missing_row_fails():
         sheet.table(ROWS, partial)
 
 
+def test_missing_pending_row_printed_unmeasured(tmp_path):
+    partial = values(60.0, 58.0)
+    del partial["noise"]
+    text = sheet.table(ROWS, partial, {"noise"})
+    assert cells(text, "noise")[0] == ""
+    assert cells(text, "noise")[-1] == "not measured, pending"
+    with pytest.raises(sheet.TableError):
+        sheet.table(ROWS, partial, {"gain"})
+    pending = tmp_path / "pending"
+    pending.write_text("crossings  open\nstage:spec:noise  a run stopped\narray:spec:gain  other\n")
+    assert sheet.read_pending(str(pending)) == {"noise"}
+
+
 def test_garbled_values_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ngain,tt_1p20V_27C,abc,dB,schematic\n")
