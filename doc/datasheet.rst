@@ -138,7 +138,11 @@ stays at VCM. The residue is
    Vout = 8 Vin - D x 0.5 V,  D = -7 ... +7,
 
 with the thresholds at +-(2k + 1)/32 V for k = 0 to 6. An undecided comparator leaves its unit
-at VCM, which costs one code inside the redundancy. At the end of amplify PH2E falls and the next
+at VCM, which costs one code inside the redundancy. The thresholds move with the input common
+mode at the slow cold corner: without mismatch the outer ones sit 16.2 mV off at 0.57 V at
+ss_bcs_1p08V_m40C against 2.0 mV at 0.60 V, and over mismatch at ss_1p08V_m40C the worst
+reaches 20.5 mV against the sub-ADC's 18 mV share of the redundancy, which is open in
+signoff/pending. At the end of amplify PH2E falls and the next
 stage holds its sample on its top plate. ph2 then releases the DAC and feedback switches, so
 their charge never reaches the held residue.
 
@@ -178,9 +182,9 @@ reading with the error computed from the extracted array's capacitances (row tes
 
 Each unit's capacitance in that comparison is its cap_cmim device under the run's mismatch draw,
 plus its bottom plate's extracted coupling to its own summing node, less that to the other
-summing node, all read from the run's own netlist. In the sign-off run of commit 6cc1cf4, on the
-schematic cells with the extracted array, the ten mismatch samples agreed within 0.0020 LSB
-(sample 2) with fitted gains of 0.994 to 1.009. A copy of the array with one unit's top-plate
+summing node, all read from the run's own netlist. In the sign-off run of commit 52e3b00, on the
+schematic cells with the extracted array, the ten mismatch samples agreed within 0.0023 LSB
+(sample 2) with fitted gains of 0.994 to 1.003. A copy of the array with one unit's top-plate
 strip drawn 6 um wider moved that unit's reading and its computed error together by 392 uV
 (doc/runs.rst, runs of the enclosed array).
 
@@ -236,13 +240,18 @@ Electrical characteristics
 --------------------------
 
 Every figure of this section and of the curves below comes from the clean-clone sign-off run of
-commit 6cc1cf4 on 2026-12-23 (doc/runs.rst), unless its caption names another run. The table
+commit 52e3b00 on 2026-12-23 (doc/runs.rst), unless its caption names another run. The table
 gives each row of the specification and of the project over the corners, with
 mismatch samples where the row has them. Min and Max are over every corner and sample that the
 row runs, Typ is the value at tt_1p20V_27C. Source says whether the figure comes from the model,
 the schematic cells with the extracted array, or the schematic alone.
 
 .. include:: characteristics.rst
+
+subadc_budget and ladder_tap_error have no value in the table, because mismatch sample 7 at
+ss_1p08V_m40C stopped with a step too small and signoff keeps no value of a row with a stopped
+run. Their other nineteen runs gave threshold errors of 6.8 to 13.8 mV at ff_1p32V_85C and 14.5
+to 20.5 mV at ss_1p08V_m40C, and tap errors of 0.32 to 0.70 mV (Record of runs, sign-off run).
 
 Curves
 ------
@@ -369,7 +378,7 @@ The array configuration (signoff/array.toml) checks the array and its probe cell
 LVS and holds four rows on the extracted netlists. The probe cell is a bench fixture, not part of
 the stage: the array with a line beside each of its four edges on every metal, 27 lines, since no
 route can cross the array. The figures below come from the extracted layout in the array
-configuration's part of the clean-clone sign-off run of commit 6cc1cf4 (the same figures as
+configuration's part of the clean-clone sign-off run of commit 52e3b00 (the same figures as
 its first run on commit 9a211db), the same at the three corners but where noted.
 
 .. list-table:: Array figures, extracted layout

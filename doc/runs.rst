@@ -10,28 +10,35 @@ therefore "extracted array" where it depends on the array, "schematic" for the r
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit 6cc1cf4 beside the shared folder, with an empty HOME
+``bash .ci/run`` in a fresh clone of commit 52e3b00 beside the shared folder, with an empty HOME
 and CI=true, on 2026-12-23, on a machine with 8 cores and no other runs. ``make test`` passed
-its 211 tests. ``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors and an
+its 234 tests. ``signoff run signoff/array.toml`` ended in SIGNOFF PASS: zero DRC errors and an
 LVS match for the array and its probe cell, unit_ratio 0.0065 to 0.0088 %, centroid 0.000 um,
 enclosure 3.04 aF, and the planted swap feedback_unit_at_edge caught by centroid (27.72 um).
-``signoff run signoff/stage.toml`` ended in SIGNOFF PASS: all 37 rows met at their corners and
-samples, the stretch rows sndr (60.62 dB at worst, ff_1p32V_85C) and sfdr (83.02 dB at worst,
-tt_1p20V_27C) printed, and the three planted faults caught: unit3_references_swapped by
-random_function (96 LSB), topplate_switch_half_width by topplate_switch (445.66 ohm at
-ss_1p08V_m40C) and unit7_skipped by logic_bench (24 failures). ``.ci/run`` took 17.1 minutes
-and exited 0. Among its notes, signoff said of the noise bench that an operating point converged
-only by ngspice's transient fallback. Its run logs show dynamic gmin stepping completing at each
-operating point and the initial solution of the deck's own bias transient, and the noise run of
-commit 25de584 at tt_1p20V_27C, before the array was redrawn, logs the same lines. The README's
-tables and the datasheet's characteristics (doc/characteristics.rst, generated from this run's
-values) hold its figures.
+``signoff run signoff/stage.toml`` ended in SIGNOFF OPEN: 38 of its 42 rows met at their
+corners and samples, and the four that failed stand in signoff/pending. aperture_margin read
+23.68 mV at ff_1p32V_85C and 14.56 mV at ss_1p08V_m40C against 25.75, and redundancy_sum 34.04
+and 42.91 mV against 31.25. subadc_budget and ladder_tap_error have no value, because mismatch
+sample 7 at ss_1p08V_m40C stopped with a step too small on VDD at 1.936 us; the run folders of
+the other nineteen give threshold errors of 6.76 to 13.76 mV at ff_1p32V_85C and 14.48 to
+20.48 mV at ss_1p08V_m40C (sample 8 past 18 mV), tap errors of 0.47 to 0.70 and 0.32 to
+0.61 mV, and decisions 0.47 to 0.97 and 0.90 to 1.11 ns after the latch edge. At
+tt_1p20V_27C subadc_threshold and subadc_budget_typical read 4.36 to 11.37 mV and
+ladder_tap_error_typical 0.36 to 0.61 mV. The stretch rows sndr (60.62 dB at worst,
+ff_1p32V_85C) and sfdr (83.02 dB at worst, tt_1p20V_27C) were printed, and the three planted
+faults were caught: unit3_references_swapped by random_function (96 LSB),
+topplate_switch_half_width by topplate_switch (445.66 ohm at ss_1p08V_m40C) and unit7_skipped by
+logic_bench (24 failures). ``.ci/run`` took 19.3 minutes and exited 0. The README's tables and
+the datasheet's characteristics (doc/characteristics.rst, generated from this run's values) hold
+its figures.
 
-Against the sign-off run of commit 56c907a, before the array was enclosed, the shield's
-capacitance to each summing node rose from 86 to 164 fF. The figures that moved: noise 171.4 uV
-at worst (168.8), the residue error 0.051 LSB (0.052), the phase margin 77.0 deg (76.5), dnl
-0.188 LSB (0.219, a different array), testmode 0.0020 LSB (0.0013, now against the extracted
-capacitances), aperture_margin 28.46 mV (26.05), start-up 2.66 us (2.59).
+The run of commit dc1cb62 before it, the same design with the aperture deck's steps of up to
+1 ns, gave the same figures except that its aperture run at ss_1p08V_m40C stopped with a step
+too small at 1.603 us (design failures, aperture deck stopped at ss cold on the larger tap
+capacitors). Against the sign-off run of commit 6cc1cf4, before the three-common-mode search,
+the ladder's 54 um capacitors and the aperture search, the figures that moved are the residue
+error 0.049 LSB at worst (0.051), the held residue 0.013 LSB (0.014), testmode 0.0023 LSB
+(0.0020) and the model's agreement at ss_1p08V_85C 0.040 LSB (0.038).
 
 The model's figures at the five corners, from the sign-off run:
 
@@ -66,7 +73,7 @@ The model's figures at the five corners, from the sign-off run:
      - 119.5
      - 151.6
    * - ss_1p08V_85C
-     - 0.038
+     - 0.040
      - 60.90
      - 85.17
      - 73.1
@@ -104,8 +111,11 @@ bench) to its last log, summed over the folders of the sign-off run above by
 ``python3 scripts/cpu_seconds.py``; eight single-threaded runs shared the machine, so a lone run
 is somewhat faster. The flow runs OpenROAD on two cores and the sequencer bench builds with two
 Verilator jobs, so their spans count less than their CPU. The whole ``.ci/run``, builds and tests
-included, used 6,498 CPU seconds (user and system time from ``time``), about 54 minutes on a
-2-core machine against CI's 120.
+included, used 7,535 CPU seconds (user and system time from ``time``), about 63 minutes on a
+2-core machine against CI's 120, and 35 seconds past the project's budget of 7,500. The run of
+commit dc1cb62 before it used 7,839 CPU seconds with its aperture run at ss_1p08V_m40C stopped
+early, so the same work varies by some percent from run to run. The budget is not met, and
+signoff/pending holds it (ci-time).
 
 .. list-table::
    :header-rows: 1
@@ -113,75 +123,72 @@ included, used 6,498 CPU seconds (user and system time from ``time``), about 54 
    * - Bench
      - Runs
      - CPU seconds
-     - In the run before (56c907a)
+     - In the sign-off run of 6cc1cf4
    * - convert
      - 5 corners
+     - 1242
      - 1304
-     - 1523
    * - subadc
-     - 30 (10 samples at three corners)
+     - 30 (10 samples at tt_1p20V_27C, 10 at three common modes at ss_1p08V_m40C and ff_1p32V_85C)
+     - 2017
      - 1377
-     - 1485
-   * - model
-     - 5 corners
-     - 1048
-     - 1088
    * - testmode
      - 10 samples
+     - 975
      - 971
-     - 1013
+   * - model
+     - 5 corners
+     - 950
+     - 1048
    * - aperture
      - 2 corners
+     - 902
      - 320
-     - 360
    * - clocks
      - 5 corners
+     - 306
      - 293
-     - 357
    * - startup
      - 10 (two ramps at five corners)
+     - 235
      - 219
-     - 218
    * - random
      - 1 (tt)
+     - 194
      - 195
-     - 212
    * - stability
      - 5 corners
+     - 185
      - 199
-     - 212
    * - noise
      - 3 corners at 85 C
+     - 142
      - 134
-     - 125
    * - flow
      - 1
+     - 91
      - 104
-     - 102
    * - switches
      - 5 corners
      - 30
-     - 31
+     - 30
    * - sequencer
      - 1
+     - 11
      - 13
-     - 13
-   * - array (stage, 10 samples, and signoff/array.toml with its probe, 3 corners each)
-     - 16
-     - 7
-     - 5
    * - planted faults: unit3_references_swapped (random at tt), topplate_switch_half_width
        (switches, 5 corners), unit7_skipped (sequencer), feedback_unit_at_edge (array)
      - 10
+     - 224
      - 257
-     - 287
    * - total
      -
-     - 6471
-     - 7030
+     - 7,504
+     - 6,471
 
-The enclosed array and its probe cell add seconds. Most other benches took up to 18 % less than
-in the run before, and noise 7 % more; the cause was not looked into.
+The three-common-mode search of the sub-ADC (2,017 against 1,377) and the aperture search, which
+places each code change within 0.5 mV for comparators 8 and 1 at three common modes (902 against
+320), make the rise. Most other benches took a few percent less or more than before.
 
 Runs of the model, the sequencer and the planted faults
 -------------------------------------------------------

@@ -29,14 +29,16 @@ VREFP, VREFN, VCM --> unit switches, CMFB, shield       VREFP_LADDER, VREFN_LADD
 
 ## Results
 
-Every figure below is from one run of `.ci/run` in a clean clone of commit 6cc1cf4 on 2026-12-23,
-which ran `signoff run` on signoff/array.toml and signoff/stage.toml; both ended in SIGNOFF PASS.
-The array is drawn and extracted (capacitance only), and every bench of the stage simulates it;
-the other cells are xschem schematics with estimated wire loads, so signoff calls the stage's
-rows "met on the schematic" even where the array in them is extracted. The model's rows come
-from the error model, built from block simulations of the same cells at the same corner. Corners
-are tt_1p20V_27C, ss_1p08V_m40C, ss_1p08V_85C, ff_1p32V_m40C and ff_1p32V_85C; rows with mismatch
-ran 10 fixed-seed samples of the kit's mismatch models at tt_1p20V_27C, and subadc_budget also at
+Every figure below is from one run of `.ci/run` in a clean clone of commit 52e3b00 on 2026-12-23,
+which ran `signoff run` on signoff/array.toml and signoff/stage.toml. The array configuration
+ended in SIGNOFF PASS. The stage ended in SIGNOFF OPEN: every row that failed is in
+signoff/pending, so the stage is not signed off. The array is drawn and extracted (capacitance
+only), and every bench of the stage simulates it; the other cells are xschem schematics with
+estimated wire loads, so signoff calls the stage's rows "met on the schematic" even where the
+array in them is extracted. The model's rows come from the error model, built from block
+simulations of the same cells at the same corner. Corners are tt_1p20V_27C, ss_1p08V_m40C,
+ss_1p08V_85C, ff_1p32V_m40C and ff_1p32V_85C; rows with mismatch ran 10 fixed-seed samples of
+the kit's mismatch models at tt_1p20V_27C, and subadc_budget and ladder_tap_error at
 ss_1p08V_m40C and ff_1p32V_85C. doc/datasheet.rst gives every row with its least, typical and
 greatest value.
 
@@ -44,16 +46,16 @@ greatest value.
 |---|---|---|---|---|---|
 | 10-bit output error, stage and ideal back end, typical | 1 LSB | 0 LSB | tt_1p20V_27C | schematic, extracted array | met |
 | 10-bit output error, every corner | 1 LSB | 1 LSB | ss_1p08V_85C | schematic, extracted array | met (see below) |
-| residue error at the end of amplify, input-referred | 0.5 LSB | 0.051 LSB | ff_1p32V_85C | schematic, extracted array | met |
+| residue error at the end of amplify, input-referred | 0.5 LSB | 0.049 LSB | ff_1p32V_85C | schematic, extracted array | met |
 | differential loop phase margin | 55 deg | 77.0 deg | ff_1p32V_85C | schematic, extracted array | met |
 | common-mode loop phase margin | 55 deg | 81.1 deg | ff_1p32V_85C | schematic, extracted array | met |
 | stage-induced DNL, step errors of the extracted array | 0.5 LSB | 0.188 LSB | tt, sample 9 | extracted array | met |
-| sub-ADC threshold error | 25 mV | 12.5 mV | tt, sample 2 | schematic | met |
+| sub-ADC threshold error | 25 mV | 11.4 mV | tt, sample 9 | schematic | met |
 | input-referred noise at 85 C (.noise estimate plus kT/C) | 200 uV | 171.4 uV | ff_1p32V_85C | schematic, extracted array | met |
 | power while converting | 4 mW | 1.94 mW | tt_1p20V_27C | schematic, extracted array | met |
-| test-mode unit errors against the extracted array's capacitances | 0.05 LSB | 0.0020 LSB | tt, sample 2 | schematic, extracted array | met |
+| test-mode unit errors against the extracted array's capacitances | 0.05 LSB | 0.0023 LSB | tt, sample 2 | schematic, extracted array | met |
 | bias start-up after a 1 us or 100 us supply ramp | 5 us | 2.66 us | ss_1p08V_m40C, 1 us | schematic | met |
-| model residue against the transistors | 0.25 LSB | 0.042 LSB | ff_1p32V_85C | model against schematic | met |
+| model residue against the transistors | 0.25 LSB | 0.043 LSB | ff_1p32V_85C | model against schematic | met |
 | SNDR, near-Nyquist sine (stretch) | 57 dB | 60.6 dB | ff_1p32V_85C | model | met |
 | SFDR, near-Nyquist sine (stretch) | 70 dB | 83.0 dB | tt_1p20V_27C | model | met |
 | sequencer bench failures | 0 | 0 | | RTL | met |
@@ -64,22 +66,27 @@ greatest value.
 
 The output error of 1 LSB at ss_1p08V_85C comes from the input at -499 mV, 0.02 LSB of the
 10-bit scale from a code boundary: an output offset of 0.2 mV, 0.025 LSB at the input, moves it
-across. The residue error row removes the common offset, and its worst is 0.051 LSB.
+across. The residue error row removes the common offset, and its worst is 0.049 LSB.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| residue error, design margin | 0.35 LSB | 0.051 LSB | ff_1p32V_85C | met |
+| residue error, design margin | 0.35 LSB | 0.049 LSB | ff_1p32V_85C | met |
 | noise, design margin | 180 uV | 171.4 uV | ff_1p32V_85C | met, not closed (below) |
 | differential and common-mode phase margins, design margin | 60 deg | 77.0 deg | ff_1p32V_85C | met |
-| aperture margin, near-Nyquist sine | 25.75 mV | 28.46 mV | ff_1p32V_85C | met by the bench of this run; missed by the resolved bench (below) |
-| held residue against the output before the next stage samples | 0.05 LSB | 0.014 LSB | ff_1p32V_m40C | met |
+| aperture margin, near-Nyquist sine, comparators 8 and 1 at 0.57, 0.60 and 0.63 V | 25.75 mV | 14.56 mV | ss_1p08V_m40C | not met, pending |
+| redundancy sum: threshold, aperture and offset errors | 31.25 mV | 42.91 mV | ss_1p08V_m40C | not met, pending |
+| held residue against the output before the next stage samples | 0.05 LSB | 0.013 LSB | ff_1p32V_m40C | met |
 | DAC release after the next stage's input switch is off | 0.1 ns | 0.32 ns | ff_1p32V_85C | met |
-| sub-ADC threshold error over 10 samples at three corners | 18 mV | 13.5 mV | ff_1p32V_85C, sample 2 | met |
+| sub-ADC threshold error, 0.60 V, 10 samples | 18 mV | 11.4 mV | tt, sample 9 | met |
+| sub-ADC threshold error, 0.57, 0.60 and 0.63 V, 10 samples at two corners | 18 mV | 20.5 mV | ss_1p08V_m40C, sample 8 | not met, pending (sample 7 stops) |
+| ladder tap error at the latch edge, 10 samples at tt (0.60 V) | 1 mV | 0.61 mV | tt, sample 10 | met |
+| ladder tap error at the latch edge, 10 samples at two corners (three common modes) | 1 mV | 0.70 mV | ff_1p32V_85C, sample 9 | not met, pending (sample 7 at ss stops) |
 | output error over 24 seeded random inputs | 1 LSB | 0 LSB | tt_1p20V_27C | met |
 | residue error over the seeded random inputs | 0.5 LSB | 0.025 LSB | tt_1p20V_27C | met |
-| fitted test-mode gain | 0.95 to 1.05 | 1.009 | tt, sample 2 | met |
+| fitted test-mode gain | 0.95 to 1.05 | 0.994 | tt, sample 8 | met |
+| stage offset, three sigma of 10 samples | 7 mV | 5.20 mV | tt_1p20V_27C | met |
 | input switch on-resistance | 480 ohm | 315 ohm | ss_1p08V_85C | met |
 | reference and common-mode switch on-resistance | 3200 ohm | 1610 ohm | ss_1p08V_m40C | met |
 | feedback switch on-resistance | 3000 ohm | 794 ohm | ss_1p08V_m40C | met |
@@ -92,25 +99,28 @@ The project's own rows, from the same run:
 | largest distance of a side's or a P/N pair's centroid from the array's, drawn units (signoff/array.toml) | 1 um | 0.000 um | every corner | met |
 | largest coupling of a line beside the array to a summing node, extracted probe cell (signoff/array.toml) | 40 aF | 3.04 aF | every corner | met |
 
-The aperture bench of this run located the code change only to half of its 4.8 mV step, at one
-common mode and on comparators 7 and 8. Its successor places each change within 0.5 mV, probes
-comparator 1 as well at 0.57, 0.60 and 0.63 V, and misses aperture_margin (23.68 and 14.56 mV)
-and the new redundancy_sum row (34.10 and 43.03 mV against 31.25) at ff_1p32V_85C and
-ss_1p08V_m40C, through comparator 1's common-mode dependence (doc/runs.rst); both stand in
-signoff/pending. The bootstrap's oxide row is met by 0.2 %, the top-plate switch by 9 % and the
-noise margin by 4.8 %, and none of these is a closed margin. All three stand in signoff/pending
-(thin-margins). The noise rose from 168.8 uV in the run before, because the
-enclosed array's shield adds 78 fF to each summing node. The three planted faults of the stage
-were caught: unit3_references_swapped by random_function (96 LSB), topplate_switch_half_width by
-topplate_switch (445.66 ohm at ss_1p08V_m40C; the same slip moves the model's sampling lag at
-tt_1p20V_27C from 73.9 to 163.7 ps in a lone model run on a patched copy) and unit7_skipped by
-logic_bench (24 failures).
-The array's planted layout fault, two entries of the unit map swapped so that the P feedback unit
-sits at the edge, was caught by centroid (27.72 um); it is DRC- and LVS-clean and meets
-unit_ratio. signoff/pending lists what the review of the drawn stage found open: the
-comparators' common-mode range, the sub-ADC bench's loads, the amplifier's inner loops and
-common-mode gain, and a conversion deck that stopped on other inputs. The whole CI took 6,498
-CPU seconds, about 54 minutes on a 2-core machine (doc/runs.rst gives each bench's share).
+The sub-ADC's threshold search runs at 0.57, 0.60 and 0.63 V of input common mode at
+ss_1p08V_m40C and ff_1p32V_85C. Its comparators compare each input with a tap near the other
+reference, so at ss_1p08V_m40C their thresholds move with the input common mode: 14.5 to 20.5 mV
+over the samples, sample 8 past the 18 mV budget, and the aperture bench's comparator 1 is
+16.5 mV off at 0.57 V, which takes aperture_margin and redundancy_sum past their limits at both
+corners. Five attempts at a comparator whose thresholds hold over the common mode are recorded
+in doc/failures.rst; none has landed, the last two mainly for their cost in CI
+(signoff/pending, comparator-common-mode). Mismatch sample 7 of the sub-ADC at ss_1p08V_m40C
+stops with a step too small, a simulator stop whose cause is not found (subadc-stop), so
+subadc_budget and ladder_tap_error have no value there; the other nine samples give the figures
+above. The ladder's taps carry 54 x 54 um capacitors, the third of three recorded attempts at
+their recovery from the comparators' kickback. The bootstrap's oxide row is met by 0.2 %, the
+top-plate switch by 9 % and the noise margin by 4.8 %, and none of these is a closed margin
+(thin-margins). The three planted faults of the stage were caught: unit3_references_swapped by
+random_function (96 LSB), topplate_switch_half_width by topplate_switch (445.66 ohm at
+ss_1p08V_m40C) and unit7_skipped by logic_bench (24 failures). The array's planted layout
+fault, two entries of the unit map swapped so that the P feedback unit sits at the edge, was
+caught by centroid (27.72 um); it is DRC- and LVS-clean and meets unit_ratio. signoff/pending
+also lists the open parts that the review of the drawn stage found in the amplifier's inner
+loops and common-mode gain and in a conversion deck that stopped on other inputs. The whole CI
+took 7,535 CPU seconds, past the project's budget of 7,500 (ci-time), about 63 minutes
+on a 2-core machine (doc/runs.rst gives each bench's share).
 
 ## Ports
 
