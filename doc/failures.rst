@@ -534,7 +534,8 @@ Comparator common mode, fifth attempt (not landed)
    the rest is not traced. Over three mismatch samples at ss_1p08V_m40C one reached 20.16 mV. The
    latch's reset kick lifts all taps together by 4.7 to 9.6 mV at the instant that the gates are
    released, which moves no threshold but is past the ladder's 1 mV. The design is on branch c5;
-   its runs are in the record of runs and its own failures in that branch's design failures.
+   its runs are in the record of runs and its own failures in that branch's design failures. It
+   was not sent to a reviewer, because it did not meet the targets that landing needs.
 
 Sub-ADC bench over the common-mode range
 ----------------------------------------
