@@ -116,32 +116,24 @@ def table(rows, values, pending=frozenset()):
     for row in rows:
         entries = values.get(row["name"])
         bench = row["figure"].split(".")[0]
-        if not entries and row["name"] in pending:
+        if entries:
+            numbers = [value for _, value in entries]
+            low, high = min(numbers), max(numbers)
+            figures = [number(low), number(typical(entries)), number(high)]
+            verdict = status(row, low, high)
+        elif row["name"] in pending:
             # a run of the row stopped, so signoff kept none of its values
-            lines += [
-                f"   * - {row.get('about', row['name'])} ({row['name']})",
-                "     - ",
-                "     - ",
-                "     - ",
-                f"     - {row.get('unit', '')}",
-                f"     - {limit_text(row)}",
-                f"     - {SOURCES.get(bench, DEFAULT_SOURCE)}",
-                "     - not measured, pending",
-            ]
-            continue
-        if not entries:
+            figures = ["", "", ""]
+            verdict = "not measured, pending"
+        else:
             raise TableError(f"row {row['name']} has no value in the run")
-        numbers = [value for _, value in entries]
-        low, high = min(numbers), max(numbers)
         lines += [
             f"   * - {row.get('about', row['name'])} ({row['name']})",
-            f"     - {number(low)}",
-            f"     - {number(typical(entries))}",
-            f"     - {number(high)}",
+            *(f"     - {figure}" for figure in figures),
             f"     - {row.get('unit', '')}",
             f"     - {limit_text(row)}",
             f"     - {SOURCES.get(bench, DEFAULT_SOURCE)}",
-            f"     - {status(row, low, high)}",
+            f"     - {verdict}",
         ]
     return "\n".join(lines) + "\n"
 
